@@ -1,41 +1,54 @@
 .subckt kw_amp2 inp inn outp outn ib settle vdd vss
 
-* bias diode, 0.5 uA sunk by kw_bias, two 8/4 fingers
+* bias diode, 0.5 uA sunk by kw_bias, and its copies
 xpd ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xptm ntd ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xpro1 vcm ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xpro2 vcm ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xpro3 vcm ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xpro4 vcm ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* tail, 24 fingers for 6 uA, so 300 kohm loads stand off the Schmitt
-* trigger's 3.5 Mohm bias resistors
-xptail src ib vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=4 nf=24 ad=27.84 as=30.16 pd=199.92 ps=216.58
+* tail, 22 fingers of the diode's 4/4 give 10 uA, because the tail's drain
+* sits 0.4 V below the diode's
+xntd ntd ntd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xntail src ntd vss vss sky130_fd_pr__nfet_01v8 w=88 l=4 nf=22 ad=12.76 as=13.34 pd=97.08 ps=101.5
 
-* input pair at stage 1's current density
-* the short gate keeps its capacitance off stage 1's output pole
-xpa outn gp src vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-xpb outp gn src vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+* input pair, nmos for 35 percent more gm/id than the pfet
+* l=1 keeps the output resistance near 9 load drops, w=40 keeps the gate small
+* against the couplings
+xna outn gp src vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xnb outp gn src vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
-* loads, 300 kohm for 0.9 V drop at 3 uA
-xrla outn vss vss sky130_fd_pr__res_high_po w=0.35 l=299
-xrlb outp vss vss sky130_fd_pr__res_high_po w=0.35 l=299
+* loads, the stage-1 unit, 0.9 V at 27 C
+xrla vdd outn vss sky130_fd_pr__res_high_po_0p35 l=179
+xrlb vdd outp vss sky130_fd_pr__res_high_po_0p35 l=179
 
-* input level from a replica half pair at 2 uA, source a resistor drop below vdd
-* the replica sink must slew the 2 pF couplings by about a volt within
-* settle, so it runs at four times stage 1's replica current
-xrrt vdd srep vss sky130_fd_pr__res_high_po w=0.35 l=100
-xprp vcm vcm srep vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xpro nsink ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xnrd nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnrs vcm nsink vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+* input level from a replica at 2 uA and the pair's density
+* its source sits a resistor drop above vss, so the tail keeps that drop
+* (0.13 V at 27 C, ptat) and the pair keeps the rest at 125 C and 1.62 V
+* stage 1's outputs rise by up to 1.2 V at enable and kick 15 pF of coupling
+* into vcm, and the 65 kohm source resistor must let the replica sink that
+* charge within settle
+xnrp vcm vcm srep vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.9 pd=17.16 ps=21.45
+xrrt srep vss vss sky130_fd_pr__res_high_po_0p35 l=65
 
-* coupling, 2 pF, so the replica charges it in a few us at enable
-xcca gp inp sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xccb gn inn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* coupling, four 30 um units a side with the top plate on the gate
+xcca1 gp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcca2 gp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcca3 gp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcca4 gp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccb1 gn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccb2 gn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccb3 gn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccb4 gn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* gate bias, 8 Mohm for a high-pass near 10 kHz
-xrba gp vcm vss sky130_fd_pr__res_high_po w=0.35 l=8000
-xrbb gn vcm vss sky130_fd_pr__res_high_po w=0.35 l=8000
+* gate bias, 8 Mohm keeps stage 1's load light, high-pass near 3 kHz
+xrba gp vcm vss sky130_fd_pr__res_high_po_0p35 l=8000
+xrbb gn vcm vss sky130_fd_pr__res_high_po_0p35 l=8000
 
 * settle switches preset the gates
 * transmission gates, because stage 1's output rises by 0.9 V at enable and
-* kicks the gates above the reach of an nmos switch
+* kicks the gates well above vcm
 xpsi settleb settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnsi settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnsa gp settle vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -51,6 +64,7 @@ cwoa outn vss 8f
 cwob outp vss 8f
 cwcm vcm vss 5f
 cwib ib vss 5f
+cwntd ntd vss 3f
 cwsb settleb vss 3f
 
 .ends kw_amp2

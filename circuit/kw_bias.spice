@@ -7,7 +7,9 @@ xpe2 enp enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2
 xne2 enp enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * pin clamp, on in power-down so the host's source stops
-xpclamp iref enp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* l=1, because a minimum-length clamp leaks into the pin and adds up to 7 percent
+* to IREF at 125 C
+xpclamp iref enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * series switch, opens at power-down so nothing flows through the diode
 xnser iref enp nref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -25,10 +27,12 @@ xnamp2 ib_amp2 nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29
 xnschm ib_schmitt nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xndet ib_det nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* settle timer, 0.1 uA from a fifth-strength finger takes 1.5 pF through the inverter threshold in 15 us
+* settle timer, 0.1 uA from a fifth-strength finger takes 2.2 pF through the inverter threshold in 22 us
+* settle must outlast the stage-1 tail's start, which takes 10 us at 125 C and 1.62 V
 xpset vset enp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnset vset nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcset vset vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcset1 vset vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcset2 vset vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * settle output, long first inverter limits crowbar current on the slow ramp
 xps1 setb vset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,23 +1,33 @@
 .subckt kw_schmitt inp inn out ib settle vdd vss
 
-* input coupling
-* 4 pF and 3.2 Mohm give a 13 kHz high-pass. A wider cap with a shorter resistor keeps the
+* input coupling, two 30 um units a side with the top plate on the gate
+* 3.6 pF and 3.2 Mohm give a 14 kHz high-pass. A wider cap with a shorter resistor keeps the
 * poly-to-substrate load of the resistor off the gate, which dominates the input capacitance.
-xcc_p inp gp sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
-xcc_n inn gn sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
-xrb_p gp cm vss sky130_fd_pr__res_high_po w=0.35 l=3200
-xrb_n gn cm vss sky130_fd_pr__res_high_po w=0.35 l=3200
+xcc_p1 gp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc_p2 gp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc_n1 gn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc_n2 gn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrb_p gp cm vss sky130_fd_pr__res_high_po_0p35 l=3200
+xrb_n gn cm vss sky130_fd_pr__res_high_po_0p35 l=3200
 xss_p gp settle cm vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ settles 4 pF well inside 15 us
 xss_n gn settle cm vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * bias mirror
 xpb0 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc1 cm ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA into cm, fast enough to charge the coupling caps
+* 3 uA into cm, because stage 2's outputs fall by up to 1.4 V at enable and pull
+* the gates below vss through the couplings, and cm must lift them within settle
+xpc1 cm ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpc2 cm ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc3 cm ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc4 cm ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc5 cm ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc6 cm ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate level and tail
 * the narrow long diode puts cm near 0.8 V, so the 3 uA tail keeps 0.17 V at slow_cold
-xncm cm cm vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=6 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xncm1 cm cm vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=6 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xncm2 cm cm vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=6 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xncm3 cm cm vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=6 ad=0.26 as=0.26 pd=2.38 ps=2.38
 xnt1 tail cm vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=6 ad=0.26 as=0.26 pd=2.38 ps=2.38
 xnt2 tail cm vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=6 ad=0.26 as=0.26 pd=2.38 ps=2.38
 xnt3 tail cm vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=6 ad=0.26 as=0.26 pd=2.38 ps=2.38
