@@ -4,10 +4,18 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/rtl/kw_manchester_cosim.vvp
 RTL := rtl/kw_manchester_cosim.sv rtl/kw_manchester.sv
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all decode decode-range test pytest signoff clean
 
-all: $(COSIM)
+all: $(COSIM) $(LAYOUTS)
+
+# each script draws its cell in build/layout and writes the gds there
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null
+	test -s $@
 
 $(COSIM): $(RTL)
 	mkdir -p $(dir $@)
@@ -23,7 +31,7 @@ decode-range: $(COSIM)
 pytest: $(COSIM)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(COSIM)
+signoff: $(COSIM) $(LAYOUTS)
 	@status=0; for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; \

@@ -32,11 +32,11 @@ xdecoder clk en wake data valid kw_decoder_bridge
 .tran 50n 2.35m 0 100n
 .control
 set num_threads=1
-save v(wake) v(data) v(valid)
+save v(wake) v(data) v(valid) v(env)
 run
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata decode.dat v(wake) v(data) v(valid)
+wrdata decode.dat v(wake) v(data) v(valid) v(env)
 .endc
 .end

@@ -9,6 +9,7 @@ from pathlib import Path
 AMPERES_PER_MVPP = 13.55e-9
 CONFIG = "signoff/kobwake.toml"
 FIGURE = re.compile(r"^bit_errors = (\d+)$", re.MULTILINE)
+EXTRA = re.compile(r"^extra_wake_edges = (-?\d+)$", re.MULTILINE)
 
 
 def amplitude(level):
@@ -21,8 +22,11 @@ def outcome(folder):
     if post.exists():
         text = post.read_text()
         found = FIGURE.search(text)
-        if found:
-            errors = int(found.group(1))
+        extra = EXTRA.search(text)
+        if found and extra:
+            errors, edges = int(found.group(1)), int(extra.group(1))
+            if edges != 0:
+                return errors, f"{edges:+d} wake edges against the envelope"
             return errors, "decoded" if errors == 0 else "bit errors"
         return None, text.strip().splitlines()[-1] if text.strip() else "measurement printed nothing"
     if run.exists():
@@ -36,7 +40,8 @@ def outcome(folder):
 def main():
     parser = argparse.ArgumentParser(description="Decodable input range of the 16-chip burst at one corner.")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--levels", default="0.3,0.4,0.5,0.7,1,1.5,2,2.5,3,3.5,4", help="burst amplitudes in mVpp")
+    parser.add_argument("--levels", default="0.5,0.7,1,1.5,2,3,4,5,7,10", help="burst amplitudes in mVpp")
+    parser.add_argument("--jobs", default="2", help="cores for signoff sim")
     parser.add_argument("--output", required=True)
     options = parser.parse_args()
 
@@ -46,7 +51,7 @@ def main():
 
     # a level that does not decode makes signoff sim exit non-zero, so each
     # level is read back from its own run folder instead
-    subprocess.run(["signoff", "sim", CONFIG, "decode", "--corner", options.corner,
+    subprocess.run(["signoff", "sim", CONFIG, "decode", "--corner", options.corner, "-j", options.jobs,
                     "--at", f"amplitude={values}", "--out", str(out)])
 
     rows = []
@@ -61,7 +66,7 @@ def main():
         for level, errors, status in rows:
             stream.write(f"{level:g},{'' if errors is None else errors},{status.replace(',', ';')}\n")
 
-    decoded = [level for level, errors, _ in rows if errors == 0]
+    decoded = [level for level, errors, status in rows if errors == 0 and status == "decoded"]
     if not decoded:
         print(f"decode_range: nothing decoded at {options.corner}", file=sys.stderr)
         return 1

@@ -141,17 +141,29 @@ class Record:
         return delivered
 
 
+# a glitch of wake inside the decoder's edge window reads as a mid-bit
+# transition, so every edge beyond the envelope's own is counted
+def extra_wake_edges(record):
+    time = record.data["time"]
+    envelope = count_crossings(time, record.data["v(env)"], 0.5)
+    return count_crossings(time, record.data["v(wake)"], record.threshold) - envelope
+
+
 def measure_decode(record):
     delivered = record.bits()
     return [
         ("bit_errors", edit_distance(delivered, record.expect)),
         ("first_assert_us", record.first_assert_us("v(wake)")),
+        ("extra_wake_edges", extra_wake_edges(record)),
     ], delivered
 
 
 def measure_decode_half(record):
     delivered = record.bits()
-    return [("bit_errors", edit_distance(delivered, record.expect))], delivered
+    return [
+        ("bit_errors", edit_distance(delivered, record.expect)),
+        ("extra_wake_edges", extra_wake_edges(record)),
+    ], delivered
 
 
 def measure_mismatch(record):
@@ -201,12 +213,21 @@ def measure_ac(record):
     return [("gain_db", gain_db), ("f3db_khz", 10**corner / 1e3)], None
 
 
+# en falls at 300 us after 300 us of activity with carrier, and the off
+# current is judged 900 to 1000 us later, where it has settled
+POWER_ACTIVE = (200e-6, 300e-6)
+POWER_OFF = {
+    "off_early_na": (350e-6, 400e-6),
+    "off_middle_na": (600e-6, 700e-6),
+    "off_na": (1200e-6, 1300e-6),
+}
+
+
 def measure_power(record):
     time, current = record.data["time"], record.data["i(vdd)"]
-    return [
-        ("off_na", -window_mean(time, current, 30e-6, 50e-6) * 1e9),
-        ("active_uw", -window_mean(time, current, 300e-6, 500e-6) * record.vdd * 1e6),
-    ], None
+    figures = [("active_uw", -window_mean(time, current, *POWER_ACTIVE) * record.vdd * 1e6)]
+    figures += [(name, -window_mean(time, current, *window) * 1e9) for name, window in POWER_OFF.items()]
+    return figures, None
 
 
 @dataclass
@@ -219,16 +240,17 @@ class Bench:
 
 
 TRANSIENT_DECODE = ("time", "v(wake)", "v(data)", "v(valid)")
+TRANSIENT_BURST = TRANSIENT_DECODE + ("v(env)",)
 
 # without a least_stop the record length is the deck's own, so --stop is needed
 BENCHES = {
-    "decode": Bench("decode.dat", TRANSIENT_DECODE, measure_decode),
-    "decode_half": Bench("decode.dat", TRANSIENT_DECODE, measure_decode_half),
+    "decode": Bench("decode.dat", TRANSIENT_BURST, measure_decode),
+    "decode_half": Bench("decode.dat", TRANSIENT_BURST, measure_decode_half),
     "mismatch": Bench("mismatch.dat", TRANSIENT_DECODE + ("schm",), measure_mismatch),
     "quiet": Bench("quiet.dat", ("time", "v(wake)", "schm"), measure_quiet, least_stop=2e-3),
     "wake": Bench("wake.dat", ("time", "v(wake0)", "v(wake1)"), measure_wake),
     "ac": Bench("ac.dat", ("frequency", "gain"), measure_ac, least_stop=CARRIER_HZ, needs_vdd=False),
-    "power": Bench("power.dat", ("time", "i(vdd)"), measure_power, least_stop=500e-6),
+    "power": Bench("power.dat", ("time", "i(vdd)"), measure_power, least_stop=1300e-6),
 }
 
 

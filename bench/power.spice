@@ -1,4 +1,4 @@
-kobwake power, powered down to 50 us, then enabled with carrier from 100 us
+kobwake power, 300 us active with carrier, then powered down to 1.3 ms
 .include $ROOT/circuit/kobwake.spice
 .include $ROOT/bench/tank.spice
 .include $ROOT/bench/fixture.spice
@@ -6,17 +6,18 @@ kobwake power, powered down to 50 us, then enabled with carrier from 100 us
 vdd vdd 0 {vdd}
 xiref iref vdd kw_host_iref
 
-ven en_src 0 pwl(0 0 50u 0 50.01u {vdd})
+* enabled from 0, down at 300 us
+ven en_src 0 pwl(0 0 10n {vdd} 300u {vdd} 300.01u 0)
 ren en_src en 1k
 
-venv env 0 pwl(0 0 100u 0 101u 1)
+venv env 0 pwl(0 0 20u 0 21u 1)
 xtank inp inn kw_tank
 xcarrier inp inn env kw_carrier
 
 xdut inp inn en iref wake lim vdd 0 kobwake
 cwake wake 0 20f
 
-.tran 20n 500u 0 100n
+.tran 20n 1.3m 0 100n
 .control
 set num_threads=1
 save i(vdd)

@@ -66,13 +66,4 @@ xrdb inn vcm vss sky130_fd_pr__res_high_po_0p35 l=2000
 xnia inp settle vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnib inn settle vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire loads
-cwgp gp vss 10f
-cwgn gn vss 10f
-cwsrc src vss 15f
-cwoa outn vss 10f
-cwob outp vss 10f
-cwcm vcm vss 10f
-cwib ib vss 5f
-
 .ends kw_amp1

@@ -56,15 +56,4 @@ xnsb gn settle vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 xpsa gp settleb vcm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpsb gn settleb vcm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* wire loads
-cwgp gp vss 5f
-cwgn gn vss 5f
-cwsrc src vss 5f
-cwoa outn vss 8f
-cwob outp vss 8f
-cwcm vcm vss 5f
-cwib ib vss 5f
-cwntd ntd vss 3f
-cwsb settleb vss 3f
-
 .ends kw_amp2

@@ -12,7 +12,9 @@ xne2 enp enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 
 xpclamp iref enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * series switch, opens at power-down so nothing flows through the diode
-xnser iref enp nref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* w=6, because at ss and -40 C with the low resistor its gate has only 0.85 V
+* above the diode and a 2 um switch dropped 0.17 V
+xnser iref enp nref vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.87 ps=13.74
 
 * reference diode, two 1/8 fingers at 1 uA, long and in moderate inversion to keep
 * the sinks within a few percent although their drains sit higher

@@ -83,17 +83,4 @@ xnsi settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12
 xpsd dp settleb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnsw sw settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire loads
-cw_gp gp vss 3f
-cw_gn gn vss 3f
-cw_cm cm vss 10f
-cw_tail tail vss 5f
-cw_dp dp vss 5f
-cw_dn dn vss 5f
-cw_md md vss 3f
-cw_sw sw vss 3f
-cw_swb swb vss 3f
-cw_ib ib vss 5f
-cw_settleb settleb vss 5f
-
 .ends kw_schmitt

@@ -68,7 +68,7 @@ def manchester_chips(bits):
 # wake follows the chips with 1 us edges, and each delivered bit strobes valid
 # for 1 us just after its own mid-bit transition, with data changing on the
 # edge that raises valid
-def decode_columns(burst, delivered=None, start=100e-6, stop=2.4e-3, lag=3e-6, strobes=True):
+def decode_columns(burst, delivered=None, start=100e-6, stop=2.4e-3, lag=3e-6, strobes=True, envelope=True):
     if delivered is None:
         delivered = burst[1:]
 
@@ -93,12 +93,16 @@ def decode_columns(burst, delivered=None, start=100e-6, stop=2.4e-3, lag=3e-6, s
 
     breakpoints = [x for x, _ in wake + valid + data]
     time = grid(stop, 1e-6, breakpoints)
-    return {
+    columns = {
         "time": time,
         "v(wake)": pwl(time, wake),
         "v(data)": pwl(time, data),
         "v(valid)": pwl(time, valid),
     }
+    # the keying envelope leads wake by the tank's and detector's delay
+    if envelope:
+        columns["v(env)"] = pwl(time + 20e-6, [(x, y / VDD) for x, y in wake])
+    return columns
 
 
 PATTERN = [1, 1, 0, 1, 0, 0, 1, 0]
@@ -219,7 +223,7 @@ def test_quiet_record_short_of_two_ms(tmp_path):
 
 
 def test_mismatch_figures(tmp_path):
-    columns = decode_columns([1, 1], start=0.55e-3, stop=1.2e-3)
+    columns = decode_columns([1, 1], start=0.55e-3, stop=1.2e-3, envelope=False)
     time = columns["time"]
     schm = 73e-3 * np.sin(2 * np.pi * 125e3 * time)
     schm[time < 0.5e-3] *= 3
@@ -264,6 +268,29 @@ def test_decode_first_assertion(tmp_path):
     write_record(tmp_path / "decode.dat", decode_columns(PATTERN))
     values = figures(measure_lines("decode", tmp_path, "--stop", "2.4e-3", "--expect", EXPECT))
     assert values["first_assert_us"] == pytest.approx(225.5, abs=0.1)
+
+
+def test_clean_burst_has_no_extra_wake_edge(tmp_path):
+    write_record(tmp_path / "decode.dat", decode_columns(PATTERN))
+    values = figures(measure_lines("decode", tmp_path, "--stop", "2.4e-3", "--expect", EXPECT))
+    assert values["extra_wake_edges"] == 0
+
+
+def test_wake_glitch_is_two_extra_edges(tmp_path):
+    # wake drops for 1.4 us in the middle of the first carrier chip
+    columns = decode_columns(PATTERN)
+    time = columns["time"]
+    dip = pwl(time, [(0, 0), (280e-6, 0), (280.1e-6, -VDD), (281.4e-6, -VDD), (281.5e-6, 0)])
+    columns["v(wake)"] = np.maximum(columns["v(wake)"] + dip, 0)
+    write_record(tmp_path / "decode.dat", columns)
+    values = figures(measure_lines("decode", tmp_path, "--stop", "2.4e-3", "--expect", EXPECT))
+    assert values["extra_wake_edges"] == 2
+
+
+def test_missing_envelope_column_is_refused(tmp_path):
+    write_record(tmp_path / "decode.dat", decode_columns(PATTERN, envelope=False))
+    with pytest.raises(WaveformError, match="header"):
+        measure_lines("decode", tmp_path, "--stop", "2.4e-3", "--expect", EXPECT)
 
 
 def test_decode_half_gives_bit_errors(tmp_path):
@@ -397,26 +424,29 @@ def test_ac_sweep_without_corner(tmp_path):
 
 def power_columns(stop):
     time = grid(stop, 1e-6)
-    current = pwl(time, [(0, -20e-9), (100e-6, -20e-9), (200e-6, -40e-6), (stop, -40e-6)])
-    return {"time": time, "i(vdd)": current}
+    steps = [(0, -40e-6), (300e-6, -40e-6), (301e-6, -200e-9), (500e-6, -200e-9), (501e-6, -60e-9),
+             (1000e-6, -60e-9), (1001e-6, -20e-9), (stop, -20e-9)]
+    return {"time": time, "i(vdd)": pwl(time, steps)}
 
 
-def test_power_constant_windows(tmp_path):
-    write_record(tmp_path / "power.dat", power_columns(600e-6))
+def test_power_windows(tmp_path):
+    write_record(tmp_path / "power.dat", power_columns(1300e-6))
     values = figures(measure_lines("power", tmp_path))
-    assert values["off_na"] == pytest.approx(20, rel=1e-6)
     assert values["active_uw"] == pytest.approx(40e-6 * VDD * 1e6, rel=1e-6)
+    assert values["off_early_na"] == pytest.approx(200, rel=1e-6)
+    assert values["off_middle_na"] == pytest.approx(60, rel=1e-6)
+    assert values["off_na"] == pytest.approx(20, rel=1e-6)
 
 
 def test_power_record_short_of_window(tmp_path):
-    write_record(tmp_path / "power.dat", power_columns(450e-6))
+    write_record(tmp_path / "power.dat", power_columns(1250e-6))
     with pytest.raises(WaveformError, match="short of"):
         measure_lines("power", tmp_path)
 
 
 def test_power_needs_supply(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    write_record(tmp_path / "power.dat", power_columns(600e-6))
+    write_record(tmp_path / "power.dat", power_columns(1300e-6))
     with pytest.raises(MeasureError, match="supply"):
         measure_lines("power", tmp_path, vdd=None)
 
@@ -437,19 +467,19 @@ def test_script_prints_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert [line for line in lines if " = " in line] == [line for line in lines if FIGURE.fullmatch(line)]
-    assert figures(lines) == {"bit_errors": 0, "first_assert_us": pytest.approx(225.5, abs=0.1)}
+    assert figures(lines) == {"bit_errors": 0, "first_assert_us": pytest.approx(225.5, abs=0.1), "extra_wake_edges": 0}
     assert "delivered bits: 1 0 1 0 0 1 0" in lines
 
 
 def test_script_uses_environment(tmp_path):
-    write_record(tmp_path / "power.dat", power_columns(600e-6))
+    write_record(tmp_path / "power.dat", power_columns(1300e-6))
     result = run_script("power", environment={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"})
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout.splitlines())["off_na"] == pytest.approx(20, rel=1e-6)
 
 
 def test_script_option_beats_environment(tmp_path):
-    write_record(tmp_path / "power.dat", power_columns(600e-6))
+    write_record(tmp_path / "power.dat", power_columns(1300e-6))
     result = run_script(
         "power", "--dir", str(tmp_path), "--vdd", "2.0", environment={"SIGNOFF_DIR": "/nonexistent", "SIGNOFF_VDD": "1.8"}
     )

@@ -1,0 +1,32 @@
+kobwake detector, assert delay and hold for a 100 us burst of limited carrier
+.include $ROOT/circuit/kw_bias.spice
+.include $ROOT/bench/fixture.spice
+
+vdd vdd 0 {vdd}
+xiref iref vdd kw_host_iref
+ven en_src 0 pwl(0 0 10n {vdd})
+ren en_src en 1k
+xbias iref en ib_amp1 ib_amp2 ib_schmitt ib_det settle vdd 0 kw_bias
+
+* lim from the schmitt trigger's output inverter, carrier from 60 us, last edge at 159.9 us
+vcarrier carrier 0 pulse(0 {vdd} 60u 5n 5n 3.995u 8u)
+vgate gate 0 pwl(0 0 59.9u 0 59.91u 1 159.9u 1 159.91u 0)
+bdrive drive 0 v = v(carrier) * v(gate)
+rdrive drive in 1k
+cin in 0 10f
+
+xdut in wake ib_det settle vdd 0 kw_detector
+cwake wake 0 20f
+
+.control
+set num_threads=1
+save v(in) v(wake) v(vdd)
+tran 20n 260u 0 50n
+let half = v(vdd)[0] / 2
+meas tran rise_at when v(wake)=$&half rise=1
+meas tran fall_at when v(wake)=$&half fall=1
+let assert_us = (rise_at - 60e-6) * 1e6
+let hold_us = (fall_at - 159.91e-6) * 1e6
+print assert_us hold_us
+.endc
+.end

@@ -1,0 +1,27 @@
+kobwake stage1, stage-1 gain at 125 kHz loaded by stage 2
+.include $ROOT/circuit/kw_bias.spice
+.include $ROOT/circuit/kw_amp2.spice
+.include $ROOT/bench/tank.spice
+.include $ROOT/bench/fixture.spice
+
+vdd vdd 0 {vdd}
+xiref iref vdd kw_host_iref
+ven en 0 {vdd}
+xbias iref en ib_amp1 ib_amp2 ib_schmitt ib_det settle vdd 0 kw_bias
+
+* series source between the tank and inp
+xtank tank inn kw_tank
+vsig inp tank dc 0 ac 1
+
+xdut inp inn outp outn ib_amp1 settle vdd 0 kw_amp1
+xload outp outn loadp loadn ib_amp2 settle vdd 0 kw_amp2
+cwp outp 0 15f
+cwn outn 0 15f
+
+.control
+set num_threads=1
+ac lin 1 125k 125k
+let gain_db = db(v(outp) - v(outn)) - db(v(inp) - v(inn))
+print gain_db
+.endc
+.end

@@ -1,0 +1,30 @@
+kobwake stage2, stage-2 gain at 125 kHz driven by stage 1 and loaded by the schmitt trigger
+.include $ROOT/circuit/kw_bias.spice
+.include $ROOT/circuit/kw_amp1.spice
+.include $ROOT/circuit/kw_schmitt.spice
+.include $ROOT/bench/tank.spice
+.include $ROOT/bench/fixture.spice
+
+vdd vdd 0 {vdd}
+xiref iref vdd kw_host_iref
+ven en 0 {vdd}
+xbias iref en ib_amp1 ib_amp2 ib_schmitt ib_det settle vdd 0 kw_bias
+
+xtank tank inn kw_tank
+vsig inp tank dc 0 ac 1
+
+xdriver inp inn inp2 inn2 ib_amp1 settle vdd 0 kw_amp1
+cwip inp2 0 15f
+cwin inn2 0 15f
+xdut inp2 inn2 outp outn ib_amp2 settle vdd 0 kw_amp2
+xload outp outn lim ib_schmitt settle vdd 0 kw_schmitt
+cwp outp 0 10f
+cwn outn 0 10f
+
+.control
+set num_threads=1
+ac lin 1 125k 125k
+let gain_db = db(v(outp) - v(outn)) - db(v(inp2) - v(inn2))
+print gain_db
+.endc
+.end
