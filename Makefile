@@ -7,7 +7,7 @@ RTL := rtl/kw_manchester_cosim.sv rtl/kw_manchester.sv
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all decode decode-range test pytest signoff clean
+.PHONY: all decode decode-range layout-png test pytest signoff clean
 
 all: $(COSIM) $(LAYOUTS)
 
@@ -27,6 +27,10 @@ decode: $(COSIM)
 
 decode-range: $(COSIM)
 	$(PYTHON) bench/decode_range.py --corner $(CORNER) --output doc/decode_range_$(CORNER).csv
+
+# doc/CELL_layout.png from each drawn cell
+layout-png: $(LAYOUTS)
+	for gds in $(LAYOUTS); do klayout -zz -r layout/render.py -rd cell=$$(basename $$gds .gds) || exit 1; done
 
 pytest: $(COSIM)
 	$(PYTHON) -m pytest -q tests

@@ -20,6 +20,14 @@ cwn outn 0 15f
 
 .control
 set num_threads=1
+
+* stack from vdd: tail, pair, load drop
+op
+let tail_v = v(vdd) - v(xdut.src)
+let pair_v = v(xdut.src) - v(outp)
+let drop_v = v(outp)
+print tail_v pair_v drop_v
+
 ac lin 1 125k 125k
 let gain_db = db(v(outp) - v(outn)) - db(v(inp) - v(inn))
 print gain_db

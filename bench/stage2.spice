@@ -23,6 +23,14 @@ cwn outn 0 10f
 
 .control
 set num_threads=1
+
+* stack from vss: tail, pair, load drop
+op
+let tail_v = v(xdut.src)
+let pair_v = v(outp) - v(xdut.src)
+let drop_v = v(vdd) - v(outp)
+print tail_v pair_v drop_v
+
 ac lin 1 125k 125k
 let gain_db = db(v(outp) - v(outn)) - db(v(inp2) - v(inn2))
 print gain_db

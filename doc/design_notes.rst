@@ -1,9 +1,9 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the first cut, with its
+Each entry is a design failure met while building the receiver, with its
 cause and its fix. Figures name the testbench and corner and come from the
-schematic with estimated wire loads.
+schematic with estimated wire loads unless an extracted layout is named.
 
 PMOS pair gain short by 5 dB
 ----------------------------
@@ -99,34 +99,205 @@ At numdgt = 7 ngspice printed neighbouring time stamps as one number beyond
 2 ms, and the waveform reader refused the file, as it must. Every testbench
 now writes 12 digits.
 
+Gain at 125 C and 1.62 V
+------------------------
+
+With the four-corner lock the first cut gave 35.2 dB at hot_low in the ac
+testbench. An operating point there left the stage-1 pair 0.134 V of
+source-drain voltage under a 1.22 V load drop, while the tail kept 0.27 V. The
+replica resistor was cut from 400 to 260 um (0.13 V at 27 C), which moved that
+headroom to the pair (0.27 V at hot_low) and gave 43.7 dB there.
+
 Gain at slow_cold
 -----------------
 
-The gain row is still open at slow_cold. These attempts were run in the ac
-testbench on the whole chain unless named otherwise.
+The two-stage gain must hold 44.5 dB on the schematic at the worst corner, so
+that layout may cost 1.5 dB. The load drop is PTAT and capped by hot_low, so
+the gain had to come from gm/Id and from the losses. At tt the chain lost
+3.5 dB against gm/Id x drop: 0.4 dB in the stage-1 coupling divider, 0.5 dB in
+stage 1's output resistance and load, 1.0 dB in the stage-2 coupling against
+its gate and bias-resistor capacitance, and 1.6 dB in stage 2's output
+resistance and the Schmitt trigger's bias resistors. Each attempt below is
+from the ac testbench on the whole chain, schematic.
 
-1. Load drop raised from 0.5 V to 0.9 V with one-width mirrors and the
-   supply-following replica: 44.8 dB at tt, 43.5 dB at slow_cold and 46.8 dB at
-   fast_hot with both stages alone on 50 fF, but 43.5 dB at tt on the whole
-   chain, where the Schmitt trigger's bias resistors load stage 2.
-2. Stage 2 at 6 uA on 300 kOhm: 44.5 dB at tt, 42.4 dB at slow_cold, 46.7 dB
-   at fast_hot. A stage-2 pair of l = 1 instead of 0.5 gained only 0.05 dB at
-   slow_cold and was not kept.
-3. The stage-2 couplings went from 4 pF back to 2 pF so that the replica
-   charges them within settle (see above), which cost 0.5 dB: 44.0 dB at tt,
-   42.0 dB at slow_cold, 46.2 dB at fast_hot.
+1. First cut, load drop 0.9 V: 44.0 dB at tt, 42.0 dB at slow_cold, 46.2 dB
+   at fast_hot (old lock). With the replica of the previous note and the new
+   lock, 43.9 dB at tt, 43.0 dB at slow_cold and 43.7 dB at hot_low.
+2. Stage 2 as an nmos pair (40/1, 5 uA a side on the stage-1 load unit) with
+   four 30 um coupling units a side: 46.0 dB at tt, 44.4 dB at slow_cold,
+   46.5 dB at hot_low. The nfet's gm/Id is 35 percent above the pfet's, but its
+   output resistance is five times lower, so the stage gained about 1.3 dB
+   rather than 2.6 dB. The tail carried 9 percent less than its 20 fingers
+   promised, because its drain sits 0.4 V below its diode's.
+3. Tail mirror of 22 fingers at l = 4 and a replica drop of 0.13 V, with the
+   IREF clamp of the next note: 46.9 dB at tt, 45.4 dB at slow_cold, 48.2 dB at
+   fast_hot, 46.4 dB at hot_low. A 5 percent larger drop gave 46.1 dB at
+   slow_cold but fell over the headroom edge at hot_low (44.2 dB at 4 percent
+   more), so the stage-1 load unit was kept.
 
-The spread of about 4 dB comes from both stages together. Each loses about
-1 dB at slow_cold against tt and gains about 1.2 dB at fast_hot, more than the
-plan's high_po temperature coefficient alone (-0.3 and +0.4 dB a stage).
+With kw_amp2 and kw_schmitt drawn and extracted the chain gives 46.9, 45.3,
+48.2 and 45.4 dB at tt, slow_cold, fast_hot and hot_low (ac testbench,
+``signoff sim`` with both layouts, kw_amp1 still schematic).
+
+Compatibility mode in design runs
+---------------------------------
+
+Stand-alone ngspice runs made while sizing stage 2 gave 1.4 dB more gain at
+slow_cold than the same deck under ``signoff sim``. The kit's models need
+``set ngbehavior=hsa`` in ``.spiceinit``, which sign-off sets and a bare
+ngspice run does not, and without it the nmos tail mirror copied 10 percent
+more current. Every design run now uses the same start-up file.
+
+IREF high at 125 C
+------------------
+
+The pin clamp in kw_bias was a minimum-length pfet. Off, it still leaked about
+0.1 uA into the pin at 125 C, so the reference diode carried 1.51 uA instead of
+1.417 uA at fast_hot and 3 percent too much at hot_low, which took headroom at
+the corner that has least. The clamp is now 0.84/1.
+
+Stage 2 saturated after enable
+------------------------------
+
+Stage 1's outputs rise by 1.2 V at enable at hot_low and kick 15 pF of
+coupling into the stage-2 replica node. Behind a 260 kOhm source resistor the
+replica could sink only about 2 uA, so the gates were still 0.2 V high when
+``settle`` fell, stage 2 sat at its lower rail and decayed with the 58 us bias
+time constant. The wake testbench gave 91.8 us at hot_low. The replica now
+runs at 2 uA on 65 kOhm, with the same drop.
+
+Schmitt gates pulled below vss at enable
+----------------------------------------
+
+The nmos stage 2's outputs fall from vdd by up to 1.4 V at enable and pulled
+the Schmitt trigger's gates to -0.13 V through its couplings. Its 1 uA cm
+source could not lift them within ``settle`` at hot_low. The cm source is now
+3 uA, with three diode units so that the gate level is unchanged.
+
+Settle shorter than the stage-1 start
+-------------------------------------
+
+At hot_low ``settle`` ended after 9.8 us, while the stage-1 tail's 10 pF gate
+line needs about 10 us to charge from its 0.7 uA diode current, so the
+stage-2 gates were released on a moving level. The settle capacitor went from
+1.46 to 2.2 pF: 23.3 us at tt, 33.7 us at slow_cold, 13.9 us at hot_low (bias
+testbench). The wake testbench gives 48.1, 61.7, 39.1 and 43.6 us at tt,
+slow_cold, fast_hot and hot_low.
+
+IREF at the crossings
+---------------------
+
+The first crossing run took the high_po value for ff with the high resistor
+corner from the ss corner (209.27 kOhm) and reported 35.5 dB. The kit's
+high_po moves with the transistor corner too: 223.86 kOhm at ff, res high,
+125 C, and 143.46 kOhm at ss, res low, -40 C. With iref from those values the
+chain gives 46.4 and 45.2 dB there. ``bench/crossings.toml`` reads each value
+from the kit.
+
+Series switch at ss and -40 C
+-----------------------------
+
+At ss, -40 C and 1.62 V with the low resistor corner, the 2 um series switch
+in kw_bias had 0.85 V of gate drive above the diode and dropped 0.17 V. It is
+now 6 um wide and drops 14 mV there (bias testbench).
+
+Wire loads in the drawn schematics
+----------------------------------
+
+LVS refused the first layouts of all three amplifier blocks because their
+schematics still held the estimated wire-load capacitors, which cannot be
+drawn. A drawn block's schematic now carries devices only, and its wiring comes
+from the extraction.
+
+Pair dummies kept by LVS
+------------------------
+
+The first kw_amp1 layout tied its pair dummies' gates to vdd, so the
+comparison saw an extra pfet. A dummy is dropped only when its gate, drain and
+source share one net, so the dummies now tie every terminal to ``outn``, which
+is already their drain and source.
+
+Small metal at unused gate pads
+-------------------------------
+
+The generator gives a two-finger device at l = 0.15 one gate contact at the
+top and one at the bottom. The unused pads fell below metal1's minimum area
+(met1.6) in all three blocks, and in kw_schmitt the bottom pad of the settle
+switch was left open, so LVS found its second finger's gate floating. Each pad
+now gets a metal1 patch, and a strap joins the two pads where both fingers
+must switch.
+
+Guard-ring and via rules
+------------------------
+
+The generator's resistor guard rings with full metal coverage broke mcon
+spacing and metal1 width at their corners (kw_amp2), so their coverage is
+80 percent. Contact strips of hand-drawn rings met at the corners without
+local-interconnect overhang (li.5, kw_schmitt) and now stop 0.3 um short.
+Via landings near the MIM layer broke capm.11, a metal3 landing inside a via
+stack broke met3.6, and a gate line beside a capacitor's top-plate stub broke
+met4.5a. Each was moved or enlarged.
+
+Snake resistor lengths
+----------------------
+
+Magic extracts a generator snake of nx segments of length l as
+nx l - 4.16 + 0.13 (nx - 1) um, and l / 2 must lie on the 5 nm grid or the
+ends round. The kw_amp1 bias resistors are therefore 64 segments of
+196.81 um (12599.87 um) and the antenna resistors 10 of 200.3 um.
+
+Stage-2 tail drawn as separate fingers
+--------------------------------------
+
+The first kw_amp2 layout lost 1 dB at hot_low in its own stage2 testbench
+(22.04 against 23.04 dB on the schematic). Its tail, drawn as 22 separate
+unit fingers, carries about 4 percent more than the schematic's single
+22-finger device, and loads drawn in three segments came out 1 percent long,
+which together took 30 mV of the pair's 0.2 V. The loads are now two
+segments each and the replica resistor one, which gives 22.43 dB; the tail's
+share remains and is in the error budget's stack.
+
+Schmitt hysteresis after extraction
+-----------------------------------
+
+The extracted kw_schmitt's hysteresis is 4 mV above the schematic's, because
+the latch nodes carry about 20 fF of wiring each against the 5 fF estimate.
+It is 57.3 mV at hot_low against the configuration's 65 mV bound, so it was
+left.
+
+Wake latch set with its set input low
+-------------------------------------
+
+The glitch of ``wake`` seen in the first circuit's review was traced in a
+rerun of the first cut's decode testbench at 3 mVpp and tt with the
+detector's nodes saved. The wake latch set at 249.63 us while its assert node
+was at 0.03 V (hold at 0.52 V, above the 0.47 V assert threshold), in a time
+step of 14 ns across the one-shot's falling edge, 130 ns after a rising edge
+of the bench clock. Nothing in the detector drives the latch there, so the
+flip is numerical. With Gear integration the same deck set the latch at
+252.9 us, when the assert node rose. The present circuit at 3 mVpp sets the
+latch on its assert node at every burst with the default trapezoidal
+integration, but with Gear integration it flipped once more with the assert
+node low, at 1745.7 us, next to a d_cosim "XSPICE time is behind vtime"
+message. The fault therefore lies in the mixed-signal stepping around the
+decoder's bridge, not in the detector, and no circuit change was made for it.
+Every decode run counts the edges of ``wake`` against those of the keying
+envelope (``extra_wake_edges``), and ``make decode-range`` fails a point on
+any extra edge.
 
 Cosimulation time reversal
 --------------------------
 
-One point of the tt decode range (2 mVpp) stopped with "time reversal in
-Icarus Shim VPI": ngspice rejected a time step after the decoder had already
-been advanced past it. The sign-off tool voids such a run, as it must, and the
-range table records it as voided rather than as decoded.
+One point of the tt decode range (2 mVpp, first cut) stopped with "time
+reversal in Icarus Shim VPI", at 1008.5 us, on a rising edge of the bench
+clock. The Icarus bridge advances the decoder to each time point that ngspice
+tries, and when ngspice rejects that step and retries an earlier one the
+bridge reports any backup longer than one Verilog precision unit, which was
+1 ps. That backup was 0.68 ns, and sign-off voids such a run. The same run
+passed with the precision at 1 ns, and also with the transient's maximum step
+cut from 100 ns to 20 ns, which cost 30 percent more CPU time. The decoder now
+uses ``timescale 1ns/1ns``; its clock is 1 MHz, so nothing depends on the
+lost precision.
 
 Known hazards
 -------------

@@ -90,7 +90,7 @@ column names the testbench or run that covers it.
      - Corners are named on every high-pass and skew figure, and the
        false-wake rate comes from the model with each corner's own gain and
        noise.
-     - error budget, model (not built yet)
+     - error budget; the false-wake rate waits for the model
    * - S1
      - After the last bit of a burst the decoder's count expires 63 us after
        the carrier ends, samples the idle channel and would deliver a false
@@ -109,7 +109,93 @@ column names the testbench or run that covers it.
        estimate at stage 2 would take the slow_cold bandwidth from 600 kHz to
        about 490 kHz unseen.
      - serious
-     - The ac and noise testbenches will run on the extracted kw_amp1, kw_amp2
-       and kw_schmitt together at every corner once they are drawn, and the
-       rows are judged there.
-     - not built yet, listed in ``signoff/pending``
+     - The ac and noise testbenches run on the extracted kw_amp1, kw_amp2
+       and kw_schmitt together at every corner, and the rows are judged
+       there.
+     - ac and noise (gain, bandwidth, noise)
+
+Review of the first circuit
+---------------------------
+
+The first circuit was checked on its netlists and on waveforms of its own
+testbenches and of further runs at tt, slow_cold, fast_hot and at 125 C on
+1.62 V and 1.8 V supplies, all on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The load drop is PTAT (1.39 V at fast_hot against 0.88 V at tt) and
+       the replica held the stage-1 pair's source 0.32 V below vdd at 125 C.
+       At ff, 125 C and 1.62 V the pair kept 35 mV of source-drain voltage
+       and the gain fell to 35.2 dB, where ``wake`` never asserts. The
+       1.98 V fast_hot corner hid it.
+     - serious
+     - A fourth corner, hot_low (ff, 1.62 V, 125 C). The tail headroom was
+       cut to 0.13 V at 27 C so that the pair keeps 0.27 V at hot_low, and the
+       stack is budgeted there in the error budget.
+     - every row at hot_low, ac and decode
+   * - L2
+     - The iref values assumed a high_po spread of 14 percent and no
+       temperature coefficient. With the kit's model the slow_cold gain was
+       43.01 dB, not 41.95 dB.
+     - serious
+     - iref = 1 uA x (T / 300.15 K) x R(tt, 27 C) / R(corner, T) from the
+       kit's resistor: 0.726 uA at slow_cold, 1.417 uA at fast_hot and
+       hot_low.
+     - every row, through the locked corners and ``bench/crossings.toml``
+   * - L3
+     - With the corrected iref the slow_cold gain was 43.01 dB against 43,
+       on the schematic, so layout had no margin. The chain lost 3.5 dB at tt
+       against gm/Id x drop.
+     - serious
+     - Stage 2 is an nmos pair with four 30 um coupling units a side, and
+       its tail ratio allows for the tail's lower drain voltage. The
+       schematic gives 45.4 dB at the worst corner (slow_cold) and at most
+       19.1 uVrms of noise.
+     - ac and noise on the extracted chain at every corner
+   * - L4
+     - The couplings were 98, 31 and 44.5 um MIM squares, beyond the
+       generator's 30 um, and the Schmitt trigger put the bottom plate on its
+       gates.
+     - serious for layout
+     - Repeated 30 um unit instances (11, 4 and 2 a side), top plate on the
+       gate, drawn as arrays.
+     - lvs of each drawn block
+   * - L5
+     - ``wake`` fell for 1.4 us just after asserting at 3 mVpp and tt, and
+       for 0.3 us after a repeated enable at slow_cold. Such a glitch inside
+       the decoder's edge window reads as a mid-bit transition.
+     - moderate
+     - See the design notes for the cause. ``make decode-range`` counts the
+       edges of ``wake`` against those of the keying envelope and fails a
+       point on any extra edge.
+     - ``make decode-range`` at every corner, decode (extra_wake_edges)
+   * - L6
+     - The power testbench read the off current from a cold start. After
+       300 us of activity power-down drew 62 nA for the first 100 us.
+     - moderate
+     - The power testbench powers down after 300 us with carrier and judges
+       the window 900 to 1000 us after ``en`` falls, and prints the two
+       earlier windows as the decay.
+     - power (off_current, off_current_hot)
+   * - L7
+     - At tt a burst decoded from 0.8 to 5 mVpp and failed at 10 mVpp, where
+       the tank's ring-down passes the decoder's quarter bit.
+     - minor
+     - The range at each corner is recorded; a gain step for larger inputs
+       comes with the received-strength output.
+     - ``make decode-range``
+   * - L8
+     - A decode-range point was voided by a time reversal in the Icarus
+       bridge.
+     - minor
+     - Cause found (a rejected analog step after Icarus had advanced by more
+       than its 1 ps precision); the decoder now runs at 1 ns precision.
+     - decode, decode_half, mismatch, ``make decode-range``

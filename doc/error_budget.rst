@@ -9,65 +9,96 @@ inside the quarter bit (62.5 us less 3 us for the decoder's clock and
 synchroniser) that the decoder tolerates. Vpk is 0.5 mV for the specification's
 1 mVpp.
 
-Design figures come from the plan's hand analysis. Measured figures come from
-the first-cut schematic with estimated wire loads, in one ``signoff run`` of
-``signoff/kobwake.toml`` (testbenches ac, noise, decode, mismatch) and in the
-block testbenches of kw_bias, kw_schmitt and kw_detector run at the three
-corners. Those block testbenches were run outside the repository and are not
-committed. Nothing here is from a layout or from the model.
+Design figures come from the plan's hand analysis. Measured figures name
+their testbench and say whether kw_amp1, kw_amp2 and kw_schmitt were
+simulated from their extracted layouts or from the schematic. The runs are
+``signoff sim signoff/kobwake.toml BENCH`` at the four locked corners, with
+the three drawn blocks extracted wherever a layout exists, and kw_bias and
+kw_detector always on the schematic with estimated wire loads. Nothing here is
+from the model.
 
 Terms
 -----
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 26 34 18
+   :widths: 22 24 36 18
 
    * - Term
      - Design
-     - Measured, schematic
+     - Measured at tt, slow_cold, fast_hot, hot_low
      - Source
    * - Input noise, 20 kHz to 1 MHz
      - 19 uVrms at fast_hot (specification 25)
-     - 17.2 uVrms at tt, 16.3 at slow_cold, 18.0 at fast_hot
+     - 17.3, 16.0, 19.1, 19.0 uVrms, extracted
      - noise testbench
-   * - Hysteresis VST
-     - +-42 mV at tt, 33 mV at -40 C, 56 mV at 125 C
-     - +-41.4 mV at tt, 33.4 at slow_cold, 53.7 at fast_hot (slow ramp);
-       about +-53 mV at tt for a 125 kHz sine, from the latch's 150 to
-       300 ns decision time
-     - kw_schmitt block testbench
+   * - Hysteresis VST for a 125 kHz sine, at the Schmitt pins
+     - +-42 mV at tt, PTAT
+     - +-49.3, 46.0, 56.9, 57.3 mV extracted; 45.2, 41.0, 53.7, 53.3 mV
+       on the schematic
+     - schmitt testbench
    * - Schmitt offset
      - 8 mV at 3 sigma
-     - trip centre moved by -2.5 to +3.1 mV over five seeds at tt
-     - kw_schmitt block testbench
+     - 0.4 to 1.0 mV on the schematic and up to 1.6 mV extracted, without
+       mismatch; no mismatch run of the schmitt
+       testbench was made for this layout
+     - schmitt testbench
    * - Gain spread
-     - 47 dB, 46 to 48 dB over corners
-     - 44.0 dB at tt, 42.0 at slow_cold, 46.2 at fast_hot
+     - at least 44.5 dB on the schematic at the worst corner
+     - 47.2, 45.5, 48.5, 45.3 dB extracted; 47.0, 45.5, 48.2, 46.0 dB on
+       the schematic (``--schematic``)
      - ac testbench
    * - Detector timing
      - hold 20 us, 13 to 29 us, assert within 5 us of hold
-     - assert 20.4, 21.2, 13.2 us and hold 18.9, 24.4, 14.7 us at tt,
-       slow_cold, fast_hot
-     - kw_detector block testbench
+     - assert 20.5, 20.6, 16.4, 12.9 us; hold 18.9, 23.9, 15.6, 11.9 us,
+       schematic
+     - detector testbench
 
-The gain falls short of the design because the kit's pfet_01v8 reaches about
-17 /V of gm/Id in weak inversion rather than the 30 /V assumed, and the 0.9 V
-load drop that now sets each stage's gain is limited by the pair's headroom at
-fast_hot. At tt the overdrive at 1 mVpp is therefore about 79 mV against
-53 mV of dynamic hysteresis, r = 1.5 rather than the planned 2.7, and the
-0.5 mVpp stretch case does not toggle the Schmitt trigger.
+The overdrive at 1 mVpp, r = A Vpk / VST with the dynamic hysteresis above,
+is 2.3 at tt, 2.0 at slow_cold, 2.3 at fast_hot and 1.6 at hot_low, above the
+1.3 that detection needs. The skew window caps r at 8.5, which puts the top of
+the decodable range near 3.7 mVpp at tt and fast_hot, 4.2 mVpp at slow_cold
+and 5.3 mVpp at hot_low. ``make decode-range`` records the measured range at
+each corner in ``doc/decode_range_CORNER.csv``.
 
-Timing at the decoder
----------------------
+At slow_cold the detector's assert delay is 3.3 us shorter than its hold, and
+at the crossings with the low resistor corner at -40 C it is 14 us longer
+(28.6 us against 14.4 us at ss, ff 32.7 against 18.7 us), because the
+one-shot's RC there is shortest and each packet smallest. The 16-chip burst
+still decodes without error at every crossing (decode testbench,
+``bench/crossings.toml``), so the term stays as it is and is recorded here.
 
-In the decode testbench the rising edges of ``wake`` follow the carrier's start
-by 42 to 47 us at tt, 44 to 49 us at slow_cold and 35 to 40 us at fast_hot
-(the tank's envelope, the first Schmitt edges and the detector's assert delay).
-The falling edges follow the carrier's end by 31 to 34 us, 38 to 41 us and 26 to
-29 us. The two edge types therefore differ by 8 to 14 us, far inside the
-decoder's 59.5 us, and the 16-chip burst decodes without error at all three
-corners and the 4-chip burst at all 20 mismatch seeds.
+Stack at hot_low
+----------------
+
+The load drop is PTAT, so the supply is shortest against it at 125 C and
+1.62 V. Each stage keeps its tail and pair at 4.5 UT (0.154 V) or more there.
+The figures are from an operating point in the stage1 and stage2 testbenches,
+extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Tail
+     - Pair
+     - Load drop
+     - Gain at 125 kHz
+   * - stage 1, pmos pair, loads to vss
+     - 0.175 V
+     - 0.223 V
+     - 1.222 V
+     - 23.0 dB
+   * - stage 2, nmos pair, loads to vdd
+     - 0.171 V
+     - 0.167 V
+     - 1.282 V
+     - 22.4 dB
+
+At tt the same stack is 0.132, 0.764 and 0.904 V for stage 1 and 0.130,
+0.733 and 0.937 V for stage 2. Stage 2's drawn tail, 22 separate fingers,
+carries about 4 percent more than the schematic's multi-finger device, which
+is why its drop at hot_low is the larger.
 
 Wake time
 ---------
@@ -77,13 +108,15 @@ Wake time
 
    * - Item
      - Design
-     - Measured, schematic (wake testbench, later of two carrier phases)
+     - Measured, wake testbench, later of two carrier phases, extracted
    * - First assertion with carrier from enable
      - 64 us worst against 100
-     - 53.8 us at tt, 67.9 us at slow_cold, 38.0 us at fast_hot
+     - 48.1 us at tt, 66.0 us at slow_cold, 45.8 us at fast_hot, 50.2 us at
+       hot_low
 
-The settle timer in kw_bias ends at 15.2 us at tt, 23.4 us at slow_cold and
-9.8 us at fast_hot (kw_bias block testbench).
+The settle timer in kw_bias ends 23.3 us after enable at tt, 33.7 us at
+slow_cold, 17.6 us at fast_hot and 13.9 us at hot_low, and each block's bias
+current is 501, 349, 723 and 717 nA (bias testbench, schematic).
 
 Supply
 ------
@@ -93,14 +126,17 @@ Supply
 
    * - Item
      - Design
-     - Measured, schematic (power testbench)
+     - Measured, power testbench, schematic
    * - Active power at 1.8 V, IREF included
      - 41 uW against 90
-     - 49.9 uW at tt
-   * - Powered-down current
+     - 61.5 uW at tt
+   * - Powered-down current, 900 to 1000 us after ``en`` falls
      - 20 nA at tt against 50, 1 uA at fast_hot as a stretch
-     - 0.19 nA at tt, 4.8 nA at fast_hot
+     - 2.7 nA at tt, 8.2 nA at fast_hot
 
-The active power is above the plan's 41 uW because stage 2 runs 6 uA on
-300 kOhm loads to stand off the Schmitt trigger's bias resistors, and its
-replica sinks 2 uA to charge the couplings within settle.
+After 300 us of activity with carrier the off current decays as the nodes
+discharge: at tt it is 54 nA from 50 to 100 us after ``en`` falls, 8.5 nA from
+300 to 400 us and 2.7 nA from 900 to 1000 us. The active power is above the
+plan's 41 uW because stage 2 runs 10 uA with a 2 uA replica, and the Schmitt
+trigger's gate level takes 3 uA so that its couplings settle within
+``settle``.

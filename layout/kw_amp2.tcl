@@ -1,5 +1,5 @@
-# The cell is created before it is loaded, so that a stale kw_amp2.mag left in
-# the build folder is not read back in.
+# the cell is created before it is loaded, so that a stale kw_amp2.mag left
+# in the build folder is not read back in
 cellname create kw_amp2
 load kw_amp2
 
