@@ -126,17 +126,17 @@ Supply
 
    * - Item
      - Design
-     - Measured, power testbench, schematic
+     - Measured, power testbench, drawn blocks extracted
    * - Active power at 1.8 V, IREF included
      - 41 uW against 90
-     - 61.5 uW at tt
+     - 61.0 uW at tt
    * - Powered-down current, 900 to 1000 us after ``en`` falls
      - 20 nA at tt against 50, 1 uA at fast_hot as a stretch
-     - 2.7 nA at tt, 8.2 nA at fast_hot
+     - 3.4 nA at tt, 11.3 nA at fast_hot
 
 After 300 us of activity with carrier the off current decays as the nodes
-discharge: at tt it is 54 nA from 50 to 100 us after ``en`` falls, 8.5 nA from
-300 to 400 us and 2.7 nA from 900 to 1000 us. The active power is above the
+discharge: at tt it is 59 nA from 50 to 100 us after ``en`` falls, 9.3 nA from
+300 to 400 us and 3.4 nA from 900 to 1000 us. The active power is above the
 plan's 41 uW because stage 2 runs 10 uA with a 2 uA replica, and the Schmitt
 trigger's gate level takes 3 uA so that its couplings settle within
 ``settle``.

@@ -15,36 +15,47 @@ Two things set the design apart. The gain is held by a constant-gm reference cur
 
 ## Results
 
-Every figure below is from the first-cut schematic with estimated wire loads, in the `signoff run signoff/kobwake.toml` that `.ci/run` makes on a clean clone (8 cores). Nothing is from a layout or from the model yet, and the rows judged on the extracted netlist by the specification are judged on the schematic until the amplifiers are drawn.
+The amplifier rows are judged on the extracted layouts of kw_amp1, kw_amp2 and kw_schmitt, loaded as in the chain; kw_bias and kw_detector are schematics with estimated wire loads. Every figure below is from the `signoff run signoff/kobwake.toml` that `.ci/run` makes on a clean clone (8 cores), with the three drawn blocks extracted in every testbench. Nothing is from the model yet.
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| 16-chip burst at 1 mVpp, bit errors | 0 | 0 | 0 | 0 | met |
-| 4-chip burst at 1 mVpp, bit errors, 20 mismatch seeds at tt | 0 | 0 in every seed | | | met |
-| First assertion of `wake`, carrier from enable | at most 100 us | 53.8 us | 67.9 us | 38.0 us | met |
-| Two-stage gain at 125 kHz | at least 43 dB | 44.0 dB | 42.0 dB | 46.2 dB | open at slow_cold |
-| Upper -3 dB frequency | at least 500 kHz | 2555 kHz | 2123 kHz | 3298 kHz | met |
-| Input-referred noise, 20 kHz to 1 MHz | at most 25 uVrms | 17.2 | 16.3 | 18.0 | met |
-| `wake` transitions in 2 ms with no carrier | 0 | 0 | 0 | 0 | met |
-| `wake` transitions in 0.5 ms, 20 mismatch seeds at tt | 0 | 0 in every seed | | | met |
-| Active power at 1.8 V, IREF included | at most 90 uW | 49.9 uW | | | met |
-| Powered-down current | at most 50 nA | 0.19 nA | | 4.8 nA (stretch, at most 1 uA) | met |
-| 0.5 mVpp burst (stretch) | 0 | no strobe | | | unmet |
-| Model gain against the transistors | at most 1 dB | | | | not built |
-| Decoder testbench, reset, routed slack and violations | | | | | not built |
+| Row | Limit | tt | slow_cold | fast_hot | hot_low | Status |
+|---|---|---|---|---|---|---|
+| 16-chip burst at 1 mVpp, bit errors | 0 | 0 | 0 | 0 | 0 | met |
+| 4-chip burst at 1 mVpp, bit errors, 20 mismatch seeds at tt | 0 | 0 in every seed | | | | met |
+| First assertion of `wake`, carrier from enable | at most 100 us | 48.1 us | 66.0 us | 45.8 us | 50.2 us | met |
+| Two-stage gain at 125 kHz | at least 43 dB | 47.2 dB | 45.5 dB | 48.5 dB | 45.3 dB | met |
+| Upper -3 dB frequency | at least 500 kHz | 1072 kHz | 991 kHz | 1183 kHz | 1157 kHz | met |
+| Input-referred noise, 20 kHz to 1 MHz | at most 25 uVrms | 17.3 | 16.0 | 19.1 | 19.0 | met |
+| `wake` transitions in 2 ms with no carrier | 0 | 0 | 0 | 0 | 0 | met |
+| `wake` transitions in 0.5 ms, 20 mismatch seeds at tt | 0 | 0 in every seed | | | | met |
+| Active power at 1.8 V, IREF included | at most 90 uW | 61.0 uW | | | | met |
+| Powered-down current, 900 to 1000 us after `en` falls | at most 50 nA | 3.4 nA | | 11.3 nA (stretch, at most 1 uA) | | met |
+| 0.5 mVpp burst (stretch) | 0 | 0 | | | | met |
+| Model gain against the transistors | at most 1 dB | | | | | not built |
+| Decoder testbench, reset, routed slack and violations | | | | | | not built |
 
-At tt the 16-chip burst decodes from 0.7 mVpp to at least 4 mVpp, the top of the sweep, and below 0.7 mVpp no bit is delivered at all, as the error budget expects from an overdrive at the Schmitt trigger below one (`make decode-range`, schematic, `doc/decode_range_tt.csv`). The 2 mVpp point of that sweep was voided by a cosimulation time reversal and is recorded as such.
+`signoff` prints these rows as met "on the schematic", because kw_bias and kw_detector are not drawn and stay schematics in every testbench.
 
-`signoff/pending` lists every open row and every part not built yet, with its reason. The error budget and the measured terms are in `doc/error_budget.rst`, the design review in `doc/design_review.rst`, and the failures met on the way in `doc/design_notes.rst`.
+Each drawn block also passes its own configuration (`signoff/kw_amp1.toml`, `kw_amp2.toml`, `kw_schmitt.toml`): zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and its gain or hysteresis row met at the four corners on the extracted netlist.
+
+The decodable range of the 16-chip burst, from `make decode-range` with the three drawn blocks extracted, is 0.5 to 4 mVpp at tt and slow_cold, 0.5 to 5 mVpp at fast_hot and 0.7 to 7 mVpp at hot_low, in steps of 0.5, 0.7, 1, 1.5, 2, 3, 4, 5, 7 and 10 mVpp (`doc/decode_range_CORNER.csv`). Above the range the tank's ring-down moves the falling edge of `wake` past the decoder's quarter bit and bits come out wrong; at hot_low 0.5 mVpp delivers no bit. No point of the sweep showed an extra edge of `wake` or was voided.
+
+`signoff/pending` lists every open row and every part not built yet, with its reason. The error budget and the measured terms are in `doc/error_budget.rst`, the crossings in `doc/crossings.rst`, the design review in `doc/design_review.rst`, and the failures met on the way in `doc/design_notes.rst`.
+
+| kw_amp1 | kw_amp2 | kw_schmitt |
+|---|---|---|
+| ![kw_amp1](doc/kw_amp1_layout.png) | ![kw_amp2](doc/kw_amp2_layout.png) | ![kw_schmitt](doc/kw_schmitt_layout.png) |
+
+The layout pictures are generated by `make layout-png` (`layout/render.py`).
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | builds the decoder's cosimulation image (`build/rtl/kw_manchester_cosim.vvp`) |
+| `make` | builds the decoder's cosimulation image (`build/rtl/kw_manchester_cosim.vvp`) and the layouts of the drawn blocks (`build/layout/CELL.gds`, from `layout/CELL.tcl` in Magic) |
 | `make decode` | the 16-chip decode at tt on transistors with the decoder, printing the delivered bits and `bit_errors` |
 | `make test` | pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make decode-range` | the decodable input range at a corner (`CORNER=tt`), written to `doc/` |
+| `make decode-range` | the decodable input range at a corner (`CORNER=tt`), 0.5 to 10 mVpp, written to `doc/` |
+| `make layout-png` | the layout pictures in `doc/` |
 
 `.ci/run` installs the Python packages, checks the tools, and calls `make` and `make test`. On a clean clone with an empty HOME on 8 cores it took 5 min 42 s wall, ending in `SIGNOFF OPEN` with the rows of `signoff/pending` open.
 
@@ -52,7 +63,7 @@ The sign-off command `signoff` judges every row of the specification. Only a las
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus Verilog 13, the SKY130 kit (sky130A under `PDK_ROOT`), Python 3.11 with numpy, scipy, numba, matplotlib and pytest, GNU make, and `signoff`. `.ci/run` installs the Python packages and checks that the rest is present.
+The project needs ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus Verilog 13, Magic, Netgen and KLayout, the SKY130 kit (sky130A under `PDK_ROOT`), Python 3.11 with numpy, scipy, numba, matplotlib and pytest, GNU make, and `signoff`. `.ci/run` installs the Python packages and checks that the rest is present.
 
 ## Layout of the repository
 
@@ -60,7 +71,8 @@ The project needs ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus
 |---|---|
 | `circuit/` | one SPICE subcircuit a block, and the top level `kobwake.spice` |
 | `rtl/` | `kw_manchester.sv` and its d_cosim wrapper |
-| `bench/` | ngspice testbenches, the tank fixture, the waveform reader and the measurement script |
-| `signoff/` | `kobwake.toml`, the locked limits and `pending` |
-| `tests/` | pytest for the measurement scripts and the decoder, with `tests/cases/` |
-| `doc/` | error budget, design review, design notes |
+| `bench/` | ngspice testbenches (chain and block), the tank fixture, the waveform reader, the measurement script, and the crossing corners |
+| `layout/` | one Magic Tcl script a drawn block, and the picture script |
+| `signoff/` | `kobwake.toml`, the locked limits, `pending`, and one analog configuration a drawn block |
+| `tests/` | pytest for the measurement scripts and the decoder, with `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | error budget, crossings, design review, design notes, decode ranges, layout pictures |
