@@ -3,7 +3,7 @@
 * bias diode, 0.5 uA sunk by kw_bias, two 8/4 fingers
 xpd ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* tail, 40 fingers for 10 uA at low density, so 0.2 V of headroom holds it
+* tail, 40 fingers for 10 uA at low density, so 0.13 V of headroom holds it
 xptail src ib vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=4 nf=40 ad=46.4 as=48.72 pd=331.6 ps=348.18
 
 * input pair, 100 um2 each for flicker, weak inversion at 5 uA
@@ -16,7 +16,8 @@ xrlb outp vss vss sky130_fd_pr__res_high_po_0p35 l=179
 
 * input level from a replica half pair at 0.5 uA
 * its source is held a resistor drop below vdd in place of the tail, so the
-* tail keeps that drop as headroom at every supply and the gates follow vdd
+* tail keeps that drop (0.13 V at 27 C, ptat) at every supply and the gates
+* follow vdd
 xrrt vdd srep vss sky130_fd_pr__res_high_po_0p35 l=260
 xprp vcm vcm srep vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpro nsink ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16

@@ -14,8 +14,7 @@ xntd ntd ntd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.5
 xntail src ntd vss vss sky130_fd_pr__nfet_01v8 w=88 l=4 nf=22 ad=12.76 as=13.34 pd=97.08 ps=101.5
 
 * input pair, nmos for 35 percent more gm/id than the pfet
-* l=1 keeps the output resistance near 9 load drops, w=40 keeps the gate small
-* against the couplings
+* l=1 for output resistance, and w=40 keeps the gate small against the couplings
 xna outn gp src vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xnb outp gn src vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
