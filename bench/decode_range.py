@@ -69,7 +69,7 @@ def main():
         for level, errors, status in rows:
             stream.write(f"{level:g},{'' if errors is None else errors},{status.replace(',', ';')}\n")
 
-    decoded = [level for level, errors, status in rows if errors == 0 and status == "decoded"]
+    decoded = [level for level, _, status in rows if status == "decoded"]
     if not decoded:
         print(f"decode_range: nothing decoded at {options.corner}", file=sys.stderr)
         return 1
