@@ -285,6 +285,17 @@ Every decode run counts the edges of ``wake`` against those of the keying
 envelope (``extra_wake_edges``), and ``make decode-range`` fails a point on
 any extra edge.
 
+Planted bias fault read as an error
+-----------------------------------
+
+The first planted circuit fault gave the stage-1 sink in kw_bias two fingers.
+Stage 1 then had no headroom, and at hot_low its response had no -3 dB point
+above its peak, so the ac measurement raised an error and sign-off counted
+the fault as uncaught, since an error is no catch. The planted fault now draws
+the stage-2 sink at l = 16, which halves stage 2's current and gives a clean
+41.7 dB at tt, 40.1 dB at slow_cold and 42.0 dB at hot_low against 43 (ac
+testbench, drawn blocks extracted).
+
 Cosimulation time reversal
 --------------------------
 
