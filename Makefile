@@ -7,9 +7,16 @@ RTL := rtl/kw_manchester_cosim.sv rtl/kw_manchester.sv
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all decode decode-range layout-png test pytest signoff clean
+RECORD_CORNERS := tt slow_cold fast_hot hot_low
+MODEL_RUN := build/records/model
+
+.PHONY: all setup decode decode-range layout-png test pytest signoff clean model-parameters records datasheet-plots
 
 all: $(COSIM) $(LAYOUTS)
+
+# python packages that the scripts, the model and the tests import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy scipy numba matplotlib pytest
 
 # each script draws its cell in build/layout and writes the gds there
 build/layout/%.gds: layout/%.tcl
@@ -21,16 +28,37 @@ $(COSIM): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s kw_manchester_cosim -o $@ $(RTL)
 
-decode: $(COSIM)
+decode: $(COSIM) $(LAYOUTS)
 	$(SIGNOFF) sim signoff/kobwake.toml decode --corner $(CORNER)
 	grep -h "^delivered bits" build/signoff/kobwake.sim.decode/spec/decode/$(CORNER)/post.log
 
-decode-range: $(COSIM)
+decode-range: $(COSIM) $(LAYOUTS)
 	$(PYTHON) bench/decode_range.py --corner $(CORNER) --output doc/decode_range_$(CORNER).csv
 
 # doc/CELL_layout.png from each drawn cell
 layout-png: $(LAYOUTS)
 	for gds in $(LAYOUTS); do klayout -zz -r layout/render.py -rd cell=$$(basename $$gds .gds) || exit 1; done
+
+# model parameters at every corner, from the block benches through signoff
+model-parameters: $(COSIM) $(LAYOUTS)
+	$(SIGNOFF) sim signoff/kobwake.toml model -j 4 --out $(MODEL_RUN)
+
+# long records of the model, committed in doc
+records: model-parameters
+	$(MAKE) -j 4 $(foreach corner,$(RECORD_CORNERS),ber-$(corner) false-wake-$(corner)) record-speed
+
+ber-%:
+	$(PYTHON) model/records.py ber --params $(MODEL_RUN)/spec/model/$*/params.json --output doc/ber_$*.csv
+
+false-wake-%:
+	$(PYTHON) model/records.py false-wake --params $(MODEL_RUN)/spec/model/$*/params.json --output doc/false_wake_$*.csv
+
+record-speed:
+	$(PYTHON) model/records.py speed --bursts 200 --params $(MODEL_RUN)/spec/model/tt/params.json --output doc/record_speed.csv
+
+# the datasheet's plots, from the last signoff run of kobwake.toml and the model records
+datasheet-plots:
+	$(PYTHON) doc/plots.py --run build/signoff/kobwake --model-run $(MODEL_RUN) --output doc
 
 pytest: $(COSIM)
 	$(PYTHON) -m pytest -q tests

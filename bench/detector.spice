@@ -20,7 +20,7 @@ cwake wake 0 20f
 
 .control
 set num_threads=1
-save v(in) v(wake) v(vdd)
+save v(in) v(wake) v(vdd) v(xdut.hold) v(xdut.pulse)
 tran 20n 260u 0 50n
 let half = v(vdd)[0] / 2
 meas tran rise_at when v(wake)=$&half rise=1
@@ -28,5 +28,11 @@ meas tran fall_at when v(wake)=$&half fall=1
 let assert_us = (rise_at - 60e-6) * 1e6
 let hold_us = (fall_at - 159.91e-6) * 1e6
 print assert_us hold_us
+
+* hold node and discharge pulse for the model
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata detector.dat v(xdut.hold) v(xdut.pulse) v(wake)
 .endc
 .end

@@ -16,10 +16,15 @@ vsig inp tank dc 0 ac 1
 xdut inp inn en iref wake lim vdd 0 kobwake
 cwake wake 0 20f
 
-.noise v(xdut.a2p, xdut.a2n) vsig dec 40 20k 1meg
+.noise v(xdut.a2p, xdut.a2n) vsig lin 491 20k 1meg
 .control
 set num_threads=1
 run
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata noise.dat inoise_spectrum onoise_spectrum
 setplot noise2
 let vn_uvrms = inoise_total * 1e6
 print vn_uvrms

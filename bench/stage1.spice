@@ -31,5 +31,16 @@ print tail_v pair_v drop_v
 ac lin 1 125k 125k
 let gain_db = db(v(outp) - v(outn)) - db(v(inp) - v(inn))
 print gain_db
+
+* sweep for the model: stage gain and the tank's divider at the input
+ac dec 20 100 20meg
+let gain_re = real((v(outp) - v(outn)) / (v(inp) - v(inn)))
+let gain_im = imag((v(outp) - v(outn)) / (v(inp) - v(inn)))
+let input_re = real(v(inp) - v(inn))
+let input_im = imag(v(inp) - v(inn))
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata stage1.dat gain_re gain_im input_re input_im
 .endc
 .end

@@ -34,5 +34,14 @@ print tail_v pair_v drop_v
 ac lin 1 125k 125k
 let gain_db = db(v(outp) - v(outn)) - db(v(inp2) - v(inn2))
 print gain_db
+
+* sweep for the model
+ac dec 20 100 20meg
+let gain_re = real((v(outp) - v(outn)) / (v(inp2) - v(inn2)))
+let gain_im = imag((v(outp) - v(outn)) / (v(inp2) - v(inn2)))
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata stage2.dat gain_re gain_im
 .endc
 .end

@@ -310,6 +310,17 @@ cut from 100 ns to 20 ns, which cost 30 percent more CPU time. The decoder now
 uses ``timescale 1ns/1ns``; its clock is 1 MHz, so nothing depends on the
 lost precision.
 
+Noise band short of 1 MHz
+-------------------------
+
+The noise testbench swept 40 points a decade from 20 kHz, and that grid has
+no point at 1 MHz, so its last point was 946 kHz and the integral left out the
+top 54 kHz of the band. This came to light when the model read the same
+testbench's spectrum. The sweep is now linear in 2 kHz steps from 20 kHz to
+1 MHz, both ends included, at the same run time. The figure rose from 17.28 to
+17.66 uVrms at tt and from 19.1 to 19.5 uVrms at fast_hot (noise testbench,
+drawn blocks extracted), still within 25.
+
 Known hazards
 -------------
 

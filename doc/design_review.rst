@@ -90,7 +90,8 @@ column names the testbench or run that covers it.
      - Corners are named on every high-pass and skew figure, and the
        false-wake rate comes from the model with each corner's own gain and
        noise.
-     - error budget; the false-wake rate waits for the model
+     - error budget; false-wake records of the model at every corner
+       (``make records``, ``doc/false_wake_CORNER.csv``)
    * - S1
      - After the last bit of a burst the decoder's count expires 63 us after
        the carrier ends, samples the idle channel and would deliver a false

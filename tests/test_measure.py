@@ -293,7 +293,7 @@ def test_missing_envelope_column_is_refused(tmp_path):
         measure_lines("decode", tmp_path, "--stop", "2.4e-3", "--expect", EXPECT)
 
 
-def test_decode_half_gives_bit_errors(tmp_path):
+def test_decode_half_reads_bit_errors(tmp_path):
     write_record(tmp_path / "decode.dat", decode_columns(PATTERN))
     values = figures(measure_lines("decode_half", tmp_path, "--stop", "2.4e-3", "--expect", EXPECT))
     assert values["bit_errors"] == 0
