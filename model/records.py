@@ -198,10 +198,10 @@ def run_false_wake(options, parameters, arguments):
     wakes, seconds = false_wakes(parameters, options.seconds, rng)
     hours = seconds / 3600
     if wakes == 0:
-        estimate = f"0 in {hours:g} h, below {NO_EVENT_BOUND / hours:.3g} per hour at 95 % confidence"
+        estimate = f"below {NO_EVENT_BOUND / hours:.3g} per hour at 95 % confidence"
     else:
         spread = math.sqrt(wakes) / hours
-        estimate = f"{wakes / hours:.4g} per hour, one standard deviation {spread:.3g} per hour"
+        estimate = f"{wakes / hours:.4g} per hour with a standard deviation of {spread:.3g}"
     rate, deviation = crossing_rate(parameters)
     row = (f"{parameters['corner']['name']},{seconds:g},{wakes},{estimate},"
            f"{rate * 3600:.3g},{deviation * 1e3:.4g}")

@@ -1,4 +1,5 @@
 import copy
+import csv
 import json
 import math
 
@@ -238,6 +239,23 @@ def test_records_refuse_a_missing_parameter_file(tmp_path, capsys):
     assert status == 1
     assert "cannot read" in capsys.readouterr().err
     assert not (tmp_path / "out.csv").exists()
+
+
+@pytest.mark.parametrize("record, options", [
+    ("false-wake", ["--seconds", "0.02"]),
+    ("ber", ["--bursts", "1"]),
+])
+def test_record_rows_have_the_header_fields(tmp_path, monkeypatch, record, options):
+    monkeypatch.setattr(records, "AMPLITUDES_MVPP", (1.0,))
+    monkeypatch.setattr(records, "false_wakes", lambda parameters, seconds, rng: (0, seconds))
+    path = tmp_path / "params.json"
+    parameter_file.save(example_parameters(), path)
+    output = tmp_path / "record.csv"
+    assert records.main([record, "--params", str(path), "--output", str(output), *options]) == 0
+    lines = [line for line in output.read_text().splitlines() if not line.startswith("#")]
+    table = list(csv.reader(lines))
+    assert len(table) == 2
+    assert len(table[1]) == len(table[0])
 
 
 def test_characterise_refuses_to_run_outside_signoff(monkeypatch):
