@@ -58,7 +58,7 @@ record-speed:
 
 # the datasheet's plots, from the last signoff run of kobwake.toml and the model records
 datasheet-plots:
-	$(PYTHON) doc/plots.py --run build/signoff/kobwake --model-run $(MODEL_RUN) --output doc
+	$(PYTHON) doc/plots.py --run build/signoff/kobwake --output doc
 
 pytest: $(COSIM)
 	$(PYTHON) -m pytest -q tests

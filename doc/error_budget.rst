@@ -30,7 +30,9 @@ Terms
      - Source
    * - Input noise, 20 kHz to 1 MHz
      - 19 uVrms at fast_hot (specification 25)
-     - 17.3, 16.0, 19.1, 19.0 uVrms, extracted
+     - 17.7, 16.3, 19.5, 19.4 uVrms, extracted, in the release run on
+       commit 523d5af (17.3, 16.0, 19.1, 19.0 uVrms before the sweep
+       reached 1 MHz)
      - noise testbench
    * - Hysteresis VST for a 125 kHz sine, at the Schmitt pins
      - +-42 mV at tt, PTAT

@@ -1,0 +1,785 @@
+Kobwake 125 kHz wake-up receiver
+================================
+
+Kobwake is a 125 kHz on-off-keyed LF wake-up receiver for a tyre-pressure
+sensor chip, built in SKY130 on 1.8 V devices. It takes the differential
+carrier across the antenna tank, amplifies it in two AC-coupled resistively
+loaded stages, limits it in an AC-coupled Schmitt trigger, and turns carrier
+activity into the chip stream ``wake`` in an integrating activity detector.
+A synthesisable Manchester decoder, clocked by the host at 1 MHz, recovers
+4 kbps data from ``wake``. The receiver is polled at a low duty cycle, so it
+asserts ``wake`` within 100 us of enable and draws a few nanoamperes when it is
+off.
+
+.. code-block:: text
+
+               +--------+     +--------+     +------------+     +-------------+
+    inp ---||--| kw_amp1|-||--| kw_amp2|-||--| kw_schmitt |-----| kw_detector |--- wake ---> kw_manchester
+    inn ---||--| 23 dB  |-||--| 24 dB  |-||--|  +-49 mV   | lim | 20 us/19 us |             clk, data, valid
+               +--------+     +--------+     +------------+     +-------------+
+                   ^              ^               ^                    ^
+                   +--------------+---------------+--------------------+---- kw_bias: iref, en -> currents, settle
+
+The figures in the diagram are at tt, from the block testbenches of the
+sign-off run (see Electrical characteristics).
+
+The gain is held by the reference current. IREF comes from a constant-gm
+reference on the host built on the same high_po resistor as the loads, so each
+load drop I R is proportional to absolute temperature and each weak-inversion
+stage keeps its gain (gm/Id) I R within about 1 dB over process and
+temperature. Every stage is AC-coupled at its input, so no offset is carried
+forward and none is trimmed.
+
+The detector is the demodulator. Each edge of the limited carrier removes a
+fixed charge packet from a capacitor that a mirrored current recharges, and
+``wake`` is high while the capacitor is held low. The assert delay and the
+hold share the capacitor and the mirror, so they track, and the ring-down skew
+of the Q 10 tank stays centred on the decoder's sampling window. A lone edge
+from noise removes about two fifths of the distance to the threshold and
+cannot assert ``wake``.
+
+The decoder synchronises ``wake`` in two flip-flops, starts a counter on each
+mid-bit transition and samples three quarters of a bit (188 clock cycles)
+later. The sample falls in the first chip of the next bit, so its inverse is
+that bit. A burst starts from idle with a 1, which is used for lock and is not
+delivered.
+
+Operation
+---------
+
+When ``en`` rises, kw_bias takes IREF through its series switch and mirrors
+it to each block, and ``settle`` holds every coupled input at its common-mode
+level, the Schmitt latch in a known state and the detector capacitor charged.
+``settle`` falls 23.3 us after enable at tt, and the chain is then at
+its operating point. The first assertion of ``wake`` follows as soon as the
+carrier has built up in the tank and the detector has integrated it.
+
+When ``en`` falls, the switch opens, the mirror gate line is pulled to vss and
+the ``iref`` pin is clamped to vdd, so the host's source stops with no current
+through the chain. ``settle`` rises again, ``wake`` is held low, and every node
+returns to a rail or to a common-mode level. The off current decays as those
+nodes discharge (see Timing).
+
+The chain holds no feedback amplifier and no self-biased block. Every current
+is a mirror of IREF, which the host supplies, and every bias level is a diode
+or resistor drop from that current, so there is no loop whose stability must
+be shown and no zero-current state from which a start-up circuit must lift
+the chain. The common mode of each stage comes from a local replica of its
+pair and tail, which is open-loop.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Function
+   * - inp, inn
+     - analog in
+     - antenna tank terminals, whose DC level is set inside kw_amp1
+   * - en
+     - in
+     - enable, active high, and low holds the receiver off
+   * - iref
+     - analog in
+     - reference current from the host, clamped to vdd while ``en`` is low
+   * - wake
+     - out
+     - the demodulated chip stream, high while carrier is present
+   * - lim
+     - out
+     - limited carrier from the Schmitt trigger, for test
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+
+The decoder kw_manchester is placed in the host's digital domain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - in
+     - 1 MHz host clock
+   * - rst_n
+     - in
+     - asynchronous reset, active low, released synchronously to ``clk``
+   * - wake
+     - in
+     - from kobwake, asynchronous to ``clk``
+   * - data
+     - out
+     - decoded bit, held until the next one
+   * - valid
+     - out
+     - one-cycle strobe for each delivered bit
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - IREF at 27 C, tt
+     -
+     - 1.000
+     -
+     - uA
+   * - Carrier frequency (tank resonance)
+     -
+     - 125
+     -
+     - kHz
+   * - Input amplitude across the tank, decoded at every corner on the
+       noiseless transistors
+     - 0.7
+     - 1
+     - 4
+     - mVpp
+   * - The same, with no error in 16,000 bits in the model with noise
+     - 0.85
+     - 1
+     - 3
+     - mVpp
+   * - Decoder clock
+     -
+     - 1
+     -
+     - MHz
+
+IREF must come from a constant-gm reference built on the kit's high_po
+resistor, so that it is proportional to absolute temperature and inverse to
+that resistor's value:
+
+.. code-block:: text
+
+   iref = 1 uA x (T / 300.15 K) x R(tt, 27 C) / R(corner, T)
+
+R is the value of the same high_po resistor at the process corner and
+temperature. With a constant IREF the two-stage gain would move by about
+10 dB between fast_hot and slow_cold. The corners below were simulated with
+the values that the formula gives for a 0.35 x 179 um high_po resistor in the
+kit's model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - Temp
+     - Resistor and capacitor
+     - R
+     - iref
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+     - 179.06 kOhm
+     - 1.000 uA
+   * - slow_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+     - 191.6 kOhm
+     - 0.726 uA
+   * - fast_hot
+     - ff
+     - 1.98 V
+     - 125 C
+     - low
+     - 167.62 kOhm
+     - 1.417 uA
+   * - hot_low
+     - ff
+     - 1.62 V
+     - 125 C
+     - low
+     - 167.62 kOhm
+     - 1.417 uA
+
+The host's source must deliver its current into the pin at 0.73 V at tt,
+0.75 V at slow_cold and 0.73 V at fast_hot and hot_low, and must stop when the
+pin is clamped to vdd at power-down. The testbenches use a PMOS mirror on vdd,
+which does. The pin voltages are from the bias testbench, on the schematic
+(see Timing for its run).
+
+Electrical characteristics
+--------------------------
+
+The figures are from the sign-off run ``signoff run signoff/kobwake.toml
+--release`` of commit 523d5af (see Verification), in which kw_amp1, kw_amp2
+and kw_schmitt are simulated from their extracted layouts and kw_bias and
+kw_detector from their schematics with estimated wire loads. The source is
+the 1 mVpp carrier across the tank of Q 10 unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 10 10 16
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - fast_hot
+     - hot_low
+     - Limit
+     - Testbench
+   * - Bit errors, 16-chip burst at 1 mVpp, with the decoder
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - decode
+   * - Bit errors, 4-chip burst at 1 mVpp, 20 mismatch seeds
+     - 0 in every seed
+     -
+     -
+     -
+     - 0
+     - mismatch
+   * - Bit errors, 16-chip burst at 0.5 mVpp (stretch)
+     - 0
+     -
+     -
+     -
+     - 0
+     - decode_half
+   * - First assertion of ``wake``, carrier from enable (us)
+     - 48.1
+     - 66.0
+     - 45.8
+     - 50.2
+     - at most 100
+     - wake
+   * - Two-stage gain at 125 kHz (dB)
+     - 47.17
+     - 45.52
+     - 48.46
+     - 45.30
+     - at least 43
+     - ac
+   * - Upper -3 dB frequency (kHz)
+     - 1072
+     - 991
+     - 1183
+     - 1157
+     - at least 500
+     - ac
+   * - Input-referred noise, 20 kHz to 1 MHz, tank as source (uVrms)
+     - 17.65
+     - 16.30
+     - 19.50
+     - 19.43
+     - at most 25
+     - noise
+   * - Transitions of ``wake`` in 2 ms with no carrier
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - quiet
+   * - Peak Schmitt input in that window (mV)
+     - 0.28
+     - 9.95
+     - 1.53
+     - 0.77
+     -
+     - quiet
+   * - Transitions of ``wake`` in 0.5 ms with no carrier, 20 mismatch seeds
+     - 0 in every seed
+     -
+     -
+     -
+     - 0
+     - mismatch
+   * - Schmitt hysteresis at its pins, 125 kHz sine (mV)
+     - +-49.3
+     - +-46.0
+     - +-56.9
+     - +-57.3
+     -
+     - schmitt
+   * - Schmitt offset without mismatch (mV)
+     - 1.57
+     - 1.71
+     - 1.50
+     - 1.16
+     -
+     - schmitt
+   * - Detector assert delay, 125 kHz edges (us)
+     - 20.47
+     - 21.05
+     - 16.41
+     - 12.87
+     -
+     - detector
+   * - Detector hold after the last edge (us)
+     - 18.87
+     - 23.87
+     - 15.64
+     - 11.92
+     -
+     - detector
+   * - Active power, IREF included (uW)
+     - 61.0
+     -
+     - 98.2
+     -
+     - at most 90 at tt
+     - power
+   * - Powered-down current, 900 to 1000 us after ``en`` falls (nA)
+     - 3.35
+     -
+     - 11.3
+     -
+     - at most 50 at tt, 1000 at fast_hot (stretch)
+     - power
+   * - Model gain at 125 kHz against the transistors (dB)
+     - 0.009
+     - 0.018
+     - 0.001
+     - 0.004
+     - at most 1
+     - model
+
+The schmitt and detector figures come from the block testbenches that the
+model bench runs in the same sign-off run (the Schmitt trigger extracted, the
+detector on its schematic). The active power at fast_hot is printed by the
+power testbench at 1.98 V and has no limit. ``signoff`` prints every row as
+met "on the schematic", because kw_bias and kw_detector are not drawn.
+
+Decodable input range
+---------------------
+
+A 16-chip burst decodes without error on the transistors, with the decoder,
+over the ranges below (``make decode-range``, noiseless transient, drawn
+blocks extracted, ``doc/decode_range_CORNER.csv``). Above the range the tank's
+ring-down moves the falling edge of ``wake`` past the decoder's quarter-bit
+window and bits come out wrong. Larger inputs need a gain step, which is not
+part of this receiver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, noiseless
+     - Model with noise, no error in 16,000 bits
+   * - tt
+     - 0.5 to 4 mVpp
+     - 0.6 to 4 mVpp
+   * - slow_cold
+     - 0.5 to 4 mVpp
+     - 0.7 to 4 mVpp
+   * - fast_hot
+     - 0.5 to 5 mVpp
+     - 0.6 to 3 mVpp
+   * - hot_low
+     - 0.7 to 7 mVpp
+     - 0.85 to 5 mVpp
+
+The transistor sweep steps through 0.5, 0.7, 1, 1.5, 2, 3, 4, 5, 7 and
+10 mVpp, and the model through 0.3 to 10 mVpp in 16 steps. The transistor
+testbenches are noiseless and the model adds the chain's noise, so the model
+needs a little more signal at the bottom of the range. At the top it agrees at
+tt and slow_cold and stops one or two steps earlier at fast_hot and hot_low,
+where the noise adds jitter to a ring-down skew that is already near the
+quarter bit.
+
+Bit-error rate
+--------------
+
+.. image:: ber.png
+
+The bit-error rate is a record of the model (``make records``,
+``doc/ber_CORNER.csv``). At each amplitude 1000 random bursts of a lock bit
+and 16 data bits are decoded, with Gaussian noise drawn with a fixed seed from
+the output noise density of the corner's ``.noise`` testbench. Each file
+prints the parameters that the curve was drawn with beside it. Where no error
+was seen, the plot shows the 95 % upper bound of 1.9e-4 for 16,000 bits.
+
+The model's parameters below are those that the records used (``make
+model-parameters``, from the block testbenches at each corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - fast_hot
+     - hot_low
+   * - Stage 1 gain, mid-band (dB)
+     - 23.07
+     - 22.41
+     - 23.92
+     - 22.99
+   * - Stage 1 high-pass corner (Hz)
+     - 559
+     - 465
+     - 673
+     - 674
+   * - Stage 1 pole (MHz)
+     - 1.27
+     - 1.20
+     - 1.38
+     - 1.31
+   * - Stage 2 gain, mid-band (dB)
+     - 24.24
+     - 23.23
+     - 24.68
+     - 22.45
+   * - Stage 2 high-pass corner (Hz)
+     - 2297
+     - 1930
+     - 2747
+     - 2733
+   * - Stage 2 pole (MHz)
+     - 5.46
+     - 4.91
+     - 6.13
+     - 7.26
+   * - Chain gain at 125 kHz with the tank (dB)
+     - 47.16
+     - 45.50
+     - 48.46
+     - 45.30
+   * - Input noise, 20 kHz to 1 MHz (uVrms)
+     - 17.65
+     - 16.30
+     - 19.49
+     - 19.43
+   * - Schmitt upper and lower trip (mV)
+     - 50.9, -47.7
+     - 47.7, -44.3
+     - 58.4, -55.4
+     - 58.4, -56.1
+   * - Schmitt offset (mV)
+     - 1.57
+     - 1.71
+     - 1.50
+     - 1.16
+   * - Detector recharge and discharge (V/us)
+     - 0.0461, 0.311
+     - 0.0292, 0.197
+     - 0.0743, 0.490
+     - 0.0739, 0.494
+   * - Detector pulse (us)
+     - 1.32
+     - 1.56
+     - 1.24
+     - 1.16
+   * - Detector assert and release levels (V)
+     - 0.469, 0.822
+     - 0.478, 0.660
+     - 0.433, 1.090
+     - 0.373, 0.813
+
+The stages are fitted to their own testbenches, extracted, within 0.36 dB
+between 1 kHz and 5 MHz at every corner. The trip points come from the
+schmitt testbench with a 125 kHz sine (extracted), so they hold the latch's
+dynamic hysteresis, and the offset is their mean without mismatch. The
+detector is fitted to its hold node in the detector testbench (schematic).
+
+False wake
+----------
+
+With no carrier, each corner's model runs one hour of noise at the Schmitt
+trigger's input, drawn from that corner's noise density
+(``doc/false_wake_CORNER.csv``, ``make records``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Record
+     - Wakes
+     - Rate at 95 % confidence
+     - Noise at the Schmitt input
+     - Rice's crossing rate
+   * - tt
+     - 1 h
+     - 0
+     - below 3 per hour
+     - 4.60 mVrms
+     - 8.7e-18 per hour
+   * - slow_cold
+     - 1 h
+     - 0
+     - below 3 per hour
+     - 3.45 mVrms
+     - 7.2e-33 per hour
+   * - fast_hot
+     - 1 h
+     - 0
+     - below 3 per hour
+     - 6.03 mVrms
+     - 1.4e-11 per hour
+   * - hot_low
+     - 1 h
+     - 0
+     - below 3 per hour
+     - 4.14 mVrms
+     - 2.1e-34 per hour
+
+No wake was seen, so an hour of record bounds the rate below 3 per hour at
+95 % confidence, and a tighter bound from the record alone would take a
+proportionally longer run. The record holds only the chain's own noise, and
+interference near 125 kHz is not modelled. Rice's rate of upward crossings of
+the Schmitt trigger's upper trip point is an upper bound on the wake rate, since a wake takes about five alternating
+crossings within the assert delay. The noise at the Schmitt input is about a
+tenth of the trip point, so that bound is itself far below one a year. On
+the transistors, ``wake`` makes no transition in 2 ms without carrier at every
+corner, nor in 0.5 ms at each of 20 mismatch seeds at tt (quiet and mismatch
+testbenches).
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 20
+
+   * - Event
+     - tt
+     - slow_cold
+     - fast_hot
+     - hot_low
+     - Testbench
+   * - ``settle`` falls, after ``en`` rises (us)
+     - 23.3
+     - 33.7
+     - 17.6
+     - 13.9
+     - bias
+   * - First assertion of ``wake``, carrier from enable (us)
+     - 48.1
+     - 66.0
+     - 45.8
+     - 50.2
+     - wake
+   * - Supply current 50 to 100 us after ``en`` falls (nA)
+     - 59.1
+     -
+     - 70.7
+     -
+     - power
+   * - Supply current 300 to 400 us after ``en`` falls (nA)
+     - 9.34
+     -
+     - 18.2
+     -
+     - power
+   * - Supply current 900 to 1000 us after ``en`` falls (nA)
+     - 3.35
+     -
+     - 11.3
+     -
+     - power
+
+The wake testbench starts the carrier and ``en`` together with the tank at
+rest, at two carrier phases, and reports the later. The power testbench
+enables the receiver with carrier for 300 us and then lowers ``en``, so the
+off current includes the discharge of every node that the active period
+charged. The drop across kw_bias's series switch is at most 5 mV
+(slow_cold). The bias figures are from ``signoff sim
+signoff/kobwake.toml bias`` at the four corners on the same commit, on the
+schematic, since that testbench is not a sign-off row. The others are from
+the sign-off run.
+
+Gain against frequency
+----------------------
+
+.. image:: gain.png
+
+The solid lines are the ac testbench of the sign-off run, with the tank as
+the source impedance and the drawn blocks extracted. The dotted lines are the
+model: one high-pass corner and one pole a stage, fitted to each stage's own
+testbench between 1 kHz and 5 MHz, behind the divider of the tank and the
+first stage's input. The model holds the gain at 125 kHz within 0.02 dB of
+the transistors at every corner (see Model).
+
+Burst
+-----
+
+.. image:: burst.png
+
+The 16-chip burst at 1 mVpp and tt on the transistors with the decoder
+(decode testbench of the sign-off run, drawn blocks extracted). ``wake``
+rises about one assert delay after each carrier chip starts and falls about
+one hold after it stops, and ``valid`` strobes the seven delivered bits
+1 0 1 0 0 1 0.
+
+Model
+-----
+
+The model in ``model/`` holds the tank and its envelope, each stage's gain and
+corners, the input noise density, the Schmitt trigger's trip points and
+offset, and the detector's slopes, assert delay and hold. Its command bench
+(``model``) runs the block testbenches at the corner through sign-off's
+header and netlist, with the drawn blocks extracted, fits the parameters, and
+writes them to ``params.json``. The record kernel runs sample by sample at
+4 MHz through the Schmitt trigger, the detector and a copy of the decoder's
+logic at its 1 MHz clock.
+
+The model is compared with the transistors in the same sign-off run. Only the
+gain is a sign-off row. The upper -3 dB frequency comes out high because one
+pole a stage leaves out the higher poles. The records draw the noise up to
+2 MHz through the same response, so they overstate the noise above 1 MHz
+slightly, which errs towards more errors and wakes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, model against transistors
+     - tt
+     - slow_cold
+     - fast_hot
+     - hot_low
+   * - Gain at 125 kHz (dB)
+     - 47.16, 47.17
+     - 45.50, 45.52
+     - 48.46, 48.46
+     - 45.30, 45.30
+   * - Upper -3 dB frequency (kHz)
+     - 1209, 1072
+     - 1137, 991
+     - 1315, 1183
+     - 1270, 1157
+   * - Input noise, 20 kHz to 1 MHz (uVrms)
+     - 17.65, 17.65
+     - 16.30, 16.30
+     - 19.49, 19.50
+     - 19.43, 19.43
+   * - Detector assert delay (us)
+     - 20.77, 20.47
+     - 21.16, 21.05
+     - 16.73, 16.41
+     - 13.00, 12.87
+   * - Detector hold (us)
+     - 19.14, 18.87
+     - 24.16, 23.87
+     - 15.91, 15.64
+     - 12.16, 11.92
+
+The model's detector replays the detector testbench's 125 kHz edges, and its
+timing differs from the transistors' by at most 0.32 us.
+
+The kernel is compiled with numba. A plain numpy version of the same chain,
+event by event, is kept for comparison, and both give identical outputs.
+Measured side by side in one run on 200 bursts at tt (``make records``,
+``doc/record_speed.csv``), the numba kernel runs 1.81e5 bits a second and the
+numpy one 1.92e3, 94 times slower. One hour of false-wake record at one corner
+then takes about 14 minutes of one core, most of it in drawing the noise.
+
+Decoder implementation
+----------------------
+
+kw_manchester goes through the stock OpenROAD flow on sky130hd (``flow``
+bench, ``python3 flow/run.py``), with a 1 MHz clock at the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5 %
+timing derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+     - Limit
+   * - Worst setup slack (ns)
+     - 48.83
+     - 49.60
+     - at least 0
+   * - Worst hold slack (ns)
+     - 0.70
+     - 0.21
+     - at least 0
+   * - Violations after detailed routing
+     - 0
+     -
+     - 0
+
+The block has 78 cells after synthesis (828 um2) in a 60 x 60 um die at 40 %
+utilisation. The setup slack is that of ``wake``'s path into the synchroniser,
+which the constraints hold to 50 ns so that the edge the bit timer counts from
+stays within one clock. The host's logic is given a fifth of the period on
+each side of the decoder's other ports. The flow's ``make lvs`` fails as
+installed and is not used.
+
+Its self-checking testbench (``logic`` bench) compares every delivered bit
+with a reference model over random bursts with edge skew and jitter up to the
+quarter-bit window, idle gaps, lone glitches on ``wake`` and resets in
+mid-burst, and its Icarus reset test looks for any unknown output after
+reset.
+
+In the sign-off run the testbench decoded 300 bursts (5764 bits, 149
+glitches, 19 resets in mid-burst) with no failure, and the reset test made
+272,902 output checks over 44 resets with no unknown output. Both use seed 1.
+
+Layout
+------
+
+kw_amp1, kw_amp2 and kw_schmitt are drawn in Magic from the kit's device
+generators, with common-centroid input pairs between dummies, matched loads,
+and MIM coupling capacitors as arrays of units of at most 30 x 30 um. Each
+passes the kit's KLayout DRC and Magic's full rules with no error and matches
+its schematic in Netgen (its own configuration in ``signoff/``). kw_bias,
+kw_detector and the top level are not drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kw_amp1
+     - kw_amp2
+     - kw_schmitt
+   * - .. image:: kw_amp1_layout.png
+     - .. image:: kw_amp2_layout.png
+     - .. image:: kw_schmitt_layout.png
+
+The routed decoder, as the flow draws it in the sign-off run, is below.
+
+.. image:: kw_manchester_layout.png
+
+Verification
+------------
+
+``signoff run signoff/kobwake.toml --release`` on commit 523d5af ended in
+``SIGNOFF PASS``: 17 of 17 rows met, and its three planted faults (a bias sink
+of the wrong length, a top-level wire load typed in the wrong unit, a decoder
+that samples at half a bit) each caught. It ran for 19 min 25 s on 8 cores
+with four model records running beside it at low priority. Each drawn block's
+own configuration (``signoff/kw_amp1.toml``, ``kw_amp2.toml``,
+``kw_schmitt.toml``) checks DRC, LVS and its gain or hysteresis on the
+extracted netlist, and the kw_schmitt one catches the fourth planted fault, in
+the layout. Those configurations run in CI (``make test``) and were not part of
+the release run.
+
+The plots are generated by ``doc/plots.py`` (``make datasheet-plots``) from
+the sign-off run's folder and the model records, and the layout pictures by
+``make layout-png``.
