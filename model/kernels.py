@@ -31,10 +31,12 @@ class Chain:
 
 
 # hold level on a linear segment, clamped between ground and the recharge's top
-@numba.njit(cache=True)
-def _hold(start_level, slope, steps, top):
-    level = start_level + slope * steps
-    return min(top, max(0.0, level))
+def _segment_level(level, slope, steps, top):
+    return min(top, max(0.0, level + slope * steps))
+
+
+# the numpy kernel calls the plain function, the numba kernel a compiled copy
+_hold = numba.njit(cache=True)(_segment_level)
 
 
 @numba.njit(cache=True)
@@ -169,10 +171,6 @@ def _detector_numpy(edges, count_samples, chain):
             latch = 1 - latch
             wake[start + first:end] = latch
     return wake
-
-
-def _segment_level(level, slope, steps, top):
-    return min(top, max(0.0, level + slope * steps))
 
 
 def _decoder_numpy(wake, chain):
