@@ -703,7 +703,8 @@ Decoder implementation
 kw_manchester goes through the stock OpenROAD flow on sky130hd (``flow``
 bench, ``python3 flow/run.py``), with a 1 MHz clock at the slow
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5 %
-timing derate.
+timing derate. The figures below are from the release run on commit 523d5af,
+timed on the routed layout with the parasitics that the flow extracts.
 
 .. list-table::
    :header-rows: 1

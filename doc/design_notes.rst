@@ -321,6 +321,24 @@ testbench's spectrum. The sweep is now linear in 2 kHz steps from 20 kHz to
 17.66 uVrms at tt and from 19.1 to 19.5 uVrms at fast_hot (noise testbench,
 drawn blocks extracted), still within 25.
 
+False-wake record rows split by a comma
+---------------------------------------
+
+The first false-wake records wrote their estimate as "0 in 1 h, below 3 per
+hour", and the comma split that field in two, so each row had one field more
+than its header. The estimate is now written without a comma, the record
+length already having a column of its own, and a model test reads each
+record back and counts its fields. The records were run again with the same
+seed and gave the same counts.
+
+Tie cell against npc.2
+----------------------
+
+In the decoder's OpenROAD flow a tie cell placed against some neighbouring
+cells breaks the npc.2 spacing rule. The flow now pads the tie cell by one
+site on each side whenever the placement is legalised (``flow/padding.tcl``,
+before detailed placement, clock tree synthesis and global routing).
+
 Known hazards
 -------------
 
