@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 xiref iref vdd kw_host_iref
 ven en_src 0 pwl(0 0 10n {vdd})
 ren en_src en 1k
-xbias iref en ib_amp1 ib_amp2 ib_schmitt ib_det settle vdd 0 kw_bias
+xbias iref en ib_amp1 ib_amp2 ib_schmitt ib_det ib_damp settle off vdd 0 kw_bias
 
 * lim from the schmitt trigger's output inverter, carrier from 60 us, last edge at 159.9 us
 vcarrier carrier 0 pulse(0 {vdd} 60u 5n 5n 3.995u 8u)

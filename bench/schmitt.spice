@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 xiref iref vdd kw_host_iref
 ven en_src 0 pwl(0 0 10n {vdd})
 ren en_src en 1k
-xbias iref en ib_amp1 ib_amp2 ib_schmitt ib_det settle vdd 0 kw_bias
+xbias iref en ib_amp1 ib_amp2 ib_schmitt ib_det ib_damp settle off vdd 0 kw_bias
 
 * differential sine from 40 us, through the stage-2 load resistors
 vcm mid 0 0.9

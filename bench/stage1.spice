@@ -7,7 +7,7 @@ kobwake stage1, stage-1 gain at 125 kHz loaded by stage 2
 vdd vdd 0 {vdd}
 xiref iref vdd kw_host_iref
 ven en 0 {vdd}
-xbias iref en ib_amp1 ib_amp2 ib_schmitt ib_det settle vdd 0 kw_bias
+xbias iref en ib_amp1 ib_amp2 ib_schmitt ib_det ib_damp settle off vdd 0 kw_bias
 
 * series source between the tank and inp
 xtank tank inn kw_tank

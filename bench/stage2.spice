@@ -8,7 +8,7 @@ kobwake stage2, stage-2 gain at 125 kHz driven by stage 1 and loaded by the schm
 vdd vdd 0 {vdd}
 xiref iref vdd kw_host_iref
 ven en 0 {vdd}
-xbias iref en ib_amp1 ib_amp2 ib_schmitt ib_det settle vdd 0 kw_bias
+xbias iref en ib_amp1 ib_amp2 ib_schmitt ib_det ib_damp settle off vdd 0 kw_bias
 
 xtank tank inn kw_tank
 vsig inp tank dc 0 ac 1

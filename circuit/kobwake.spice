@@ -1,6 +1,6 @@
 .subckt kobwake inp inn en iref wake lim vdd vss
 
-xbias iref en ib_amp1 ib_amp2 ib_schmitt ib_det settle vdd vss kw_bias
+xbias iref en ib_amp1 ib_amp2 ib_schmitt ib_det ib_damp settle off vdd vss kw_bias
 xamp1 inp inn a1p a1n ib_amp1 settle vdd vss kw_amp1
 xamp2 a1p a1n a2p a2n ib_amp2 settle vdd vss kw_amp2
 xschmitt a2p a2n lim ib_schmitt settle vdd vss kw_schmitt

@@ -1,10 +1,11 @@
-.subckt kw_bias iref en ib_amp1 ib_amp2 ib_schmitt ib_det settle vdd vss
+.subckt kw_bias iref en ib_amp1 ib_amp2 ib_schmitt ib_det ib_damp settle off vdd vss
 
 * enable buffer, long gates since en is slow and lightly loaded
-xpe1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xne1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpe2 enp enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xne2 enp enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* off is high while en is low and is the blocks' power-down line
+xpe1 off en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xne1 off en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpe2 enp off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xne2 enp off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * pin clamp, on in power-down so the host's source stops
 * l=1, because a minimum-length clamp leaks into the pin and adds up to 7 percent
@@ -21,13 +22,14 @@ xnser iref enp nref vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 
 xnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * gate line pulled to vss at power-down
-xnoff nref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnoff nref off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * block sinks, one finger each for 0.5 uA
 xnamp1 ib_amp1 nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnamp2 ib_amp2 nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnschm ib_schmitt nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xndet ib_det nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndamp ib_damp nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * settle timer, 0.1 uA from a fifth-strength finger takes 2.2 pF through the inverter threshold in 22 us
 * settle must outlast the stage-1 tail's start, which takes 10 us at 125 C and 1.62 V
@@ -44,7 +46,7 @@ xns2 settle setb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 
 * wire loads
 cwnref nref vss 20f
-cwenb enb vss 3f
+cwoff off vss 3f
 cwenp enp vss 5f
 cwvset vset vss 3f
 cwsetb setb vss 3f
