@@ -11,8 +11,10 @@ ven en 0 {vdd}
 xtank tank inn kw_tank
 vsig inp tank dc 0 ac 1
 
-xdut inp inn en iref wake lim vdd 0 kobwake
+xdut inp inn en iref wake lim damp1 damp2 vdd 0 kobwake
 cwake wake 0 20f
+cdamp1 damp1 0 20f
+cdamp2 damp2 0 20f
 
 .ac dec 40 1k 10meg
 .control

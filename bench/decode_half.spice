@@ -3,40 +3,17 @@ kobwake decode_half, 16-chip burst at 0.5 mVpp
 .include $ROOT/bench/tank.spice
 .include $ROOT/bench/fixture.spice
 .include $ROOT/bench/kw_decoder.spice
-
 .param amplitude=6.775n
-
-vdd vdd 0 {vdd}
-xiref iref vdd kw_host_iref
-
-* enable at 0 through 1 kohm
-ven en_src 0 pwl(0 0 10n {vdd})
-ren en_src en 1k
-
-* chips 01 01 10 01 10 10 01 10 from 100 us, carrier on for a 1 chip
-venv env 0 pwl(0 0 225u 0 226u 1 350u 1 351u 0 475u 0 476u 1 725u 1 726u 0
-+ 975u 0 976u 1 1225u 1 1226u 0 1350u 0 1351u 1 1475u 1 1476u 0
-+ 1725u 0 1726u 1 1975u 1 1976u 0)
-xtank inp inn kw_tank
-xcarrier inp inn env kw_carrier ipk={amplitude}
-
-xdut inp inn en iref wake lim vdd 0 kobwake
-cwake wake 0 20f
-
-* decoder on the 1 MHz bench clock, held in reset while en is low
-vclk clk_src 0 pulse(0 {vdd} 500n 5n 5n 495n 1u)
-rclk clk_src clk 1k
-cclk clk 0 10f
-xdecoder clk en wake data valid kw_decoder_bridge
+.include $ROOT/bench/burst.spice
 
 .tran 50n 2.35m 0 100n
 .control
 set num_threads=1
-save v(wake) v(data) v(valid) v(env)
+save v(wake) v(data) v(valid) v(env) v(damp1) v(damp2)
 run
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata decode.dat v(wake) v(data) v(valid) v(env)
+wrdata decode.dat v(wake) v(data) v(valid) v(env) v(damp1) v(damp2)
 .endc
 .end

@@ -149,12 +149,23 @@ def extra_wake_edges(record):
     return count_crossings(time, record.data["v(wake)"], record.threshold) - envelope
 
 
+# settle ends by 34 us at every corner, and a step never releases while en
+# is high, so a damping line high at any later sample counts as engaged
+def damp_steps(record, after=40e-6):
+    time = record.data["time"]
+    late = time > after
+    if not np.any(late):
+        raise MeasureError(f"no samples after {after * 1e6:g} us")
+    return sum(int(np.any(record.data[line][late] > record.threshold)) for line in ("v(damp1)", "v(damp2)"))
+
+
 def measure_decode(record):
     delivered = record.bits()
     return [
         ("bit_errors", edit_distance(delivered, record.expect)),
         ("first_assert_us", record.first_assert_us("v(wake)")),
         ("extra_wake_edges", extra_wake_edges(record)),
+        ("damp_steps", damp_steps(record)),
     ], delivered
 
 
@@ -163,6 +174,7 @@ def measure_decode_half(record):
     return [
         ("bit_errors", edit_distance(delivered, record.expect)),
         ("extra_wake_edges", extra_wake_edges(record)),
+        ("damp_steps", damp_steps(record)),
     ], delivered
 
 
@@ -187,6 +199,7 @@ def measure_quiet(record):
     return [
         ("transitions", count_crossings(time, record.data["v(wake)"], record.threshold)),
         ("peak_schmitt_mv", float(np.max(np.abs(schm[late]))) * 1e3),
+        ("damp_steps", damp_steps(record)),
     ], None
 
 
@@ -240,14 +253,16 @@ class Bench:
 
 
 TRANSIENT_DECODE = ("time", "v(wake)", "v(data)", "v(valid)")
-TRANSIENT_BURST = TRANSIENT_DECODE + ("v(env)",)
+TRANSIENT_BURST = TRANSIENT_DECODE + ("v(env)", "v(damp1)", "v(damp2)")
 
 # without a least_stop the record length is the deck's own, so --stop is needed
 BENCHES = {
     "decode": Bench("decode.dat", TRANSIENT_BURST, measure_decode),
     "decode_half": Bench("decode.dat", TRANSIENT_BURST, measure_decode_half),
+    "decode_mid": Bench("decode.dat", TRANSIENT_BURST, measure_decode),
+    "decode_strong": Bench("decode.dat", TRANSIENT_BURST, measure_decode),
     "mismatch": Bench("mismatch.dat", TRANSIENT_DECODE + ("schm",), measure_mismatch),
-    "quiet": Bench("quiet.dat", ("time", "v(wake)", "schm"), measure_quiet, least_stop=2e-3),
+    "quiet": Bench("quiet.dat", ("time", "v(wake)", "schm", "v(damp1)", "v(damp2)"), measure_quiet, least_stop=2e-3),
     "wake": Bench("wake.dat", ("time", "v(wake0)", "v(wake1)"), measure_wake),
     "ac": Bench("ac.dat", ("frequency", "gain"), measure_ac, least_stop=CARRIER_HZ, needs_vdd=False),
     "power": Bench("power.dat", ("time", "i(vdd)"), measure_power, least_stop=1300e-6),

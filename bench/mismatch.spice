@@ -15,8 +15,10 @@ venv env 0 pwl(0 0 625u 0 626u 1 750u 1 751u 0 875u 0 876u 1 1000u 1 1001u 0)
 xtank inp inn kw_tank
 xcarrier inp inn env kw_carrier
 
-xdut inp inn en iref wake lim vdd 0 kobwake
+xdut inp inn en iref wake lim damp1 damp2 vdd 0 kobwake
 cwake wake 0 20f
+cdamp1 damp1 0 20f
+cdamp2 damp2 0 20f
 
 vclk clk_src 0 pulse(0 {vdd} 500n 5n 5n 495n 1u)
 rclk clk_src clk 1k

@@ -14,8 +14,10 @@ venv env 0 pwl(0 0 20u 0 21u 1)
 xtank inp inn kw_tank
 xcarrier inp inn env kw_carrier
 
-xdut inp inn en iref wake lim vdd 0 kobwake
+xdut inp inn en iref wake lim damp1 damp2 vdd 0 kobwake
 cwake wake 0 20f
+cdamp1 damp1 0 20f
+cdamp2 damp2 0 20f
 
 .tran 20n 1.3m 0 100n
 .control

@@ -11,18 +11,20 @@ ren en_src en 1k
 
 xtank inp inn kw_tank
 
-xdut inp inn en iref wake lim vdd 0 kobwake
+xdut inp inn en iref wake lim damp1 damp2 vdd 0 kobwake
 cwake wake 0 20f
+cdamp1 damp1 0 20f
+cdamp2 damp2 0 20f
 
 .tran 50n 2m 0 200n
 .control
 set num_threads=1
-save v(wake) v(xdut.a2p) v(xdut.a2n)
+save v(wake) v(xdut.a2p) v(xdut.a2n) v(damp1) v(damp2)
 run
 let schm = v(xdut.a2p) - v(xdut.a2n)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata quiet.dat v(wake) schm
+wrdata quiet.dat v(wake) schm v(damp1) v(damp2)
 .endc
 .end

@@ -68,7 +68,8 @@ def manchester_chips(bits):
 # wake follows the chips with 1 us edges, and each delivered bit strobes valid
 # for 1 us just after its own mid-bit transition, with data changing on the
 # edge that raises valid
-def decode_columns(burst, delivered=None, start=100e-6, stop=2.4e-3, lag=3e-6, strobes=True, envelope=True):
+def decode_columns(burst, delivered=None, start=100e-6, stop=2.4e-3, lag=3e-6, strobes=True, envelope=True,
+                   steps=()):
     if delivered is None:
         delivered = burst[1:]
 
@@ -102,7 +103,23 @@ def decode_columns(burst, delivered=None, start=100e-6, stop=2.4e-3, lag=3e-6, s
     # the keying envelope leads wake by the tank's and detector's delay
     if envelope:
         columns["v(env)"] = pwl(time + 20e-6, [(x, y / VDD) for x, y in wake])
+        columns.update(damp_columns(time, steps))
     return columns
+
+
+# each damping line rises at its step's moment and stays high
+def damp_columns(time, steps=()):
+    columns = {}
+    for index, line in enumerate(("v(damp1)", "v(damp2)")):
+        if index < len(steps):
+            columns[line] = np.where(time >= steps[index], VDD, 0.0)
+        else:
+            columns[line] = np.zeros_like(time)
+    return columns
+
+
+def quiet_columns(time, wake, schm, steps=()):
+    return {"time": time, "v(wake)": wake, "schm": schm, **damp_columns(time, steps)}
 
 
 PATTERN = [1, 1, 0, 1, 0, 0, 1, 0]
@@ -195,7 +212,7 @@ def sine_columns(stop, amplitude, spike_time):
 
 def test_quiet_peak_of_sine(tmp_path):
     time, schm = sine_columns(2e-3, 73e-3, 10e-6)
-    write_record(tmp_path / "quiet.dat", {"time": time, "v(wake)": np.zeros_like(time), "schm": schm})
+    write_record(tmp_path / "quiet.dat", quiet_columns(time, np.zeros_like(time), schm))
     values = figures(measure_lines("quiet", tmp_path))
     assert values["transitions"] == 0
     assert values["peak_schmitt_mv"] == pytest.approx(73, rel=0.01)
@@ -204,20 +221,59 @@ def test_quiet_peak_of_sine(tmp_path):
 def test_quiet_peak_of_negative_swing(tmp_path):
     time, schm = sine_columns(2e-3, 73e-3, 10e-6)
     schm = -np.abs(schm)
-    write_record(tmp_path / "quiet.dat", {"time": time, "v(wake)": np.zeros_like(time), "schm": schm})
+    write_record(tmp_path / "quiet.dat", quiet_columns(time, np.zeros_like(time), schm))
     assert figures(measure_lines("quiet", tmp_path))["peak_schmitt_mv"] == pytest.approx(73, rel=0.01)
 
 
 def test_quiet_counts_every_edge(tmp_path):
     time = grid(2e-3, 1e-6)
     wake = np.where((time // 100e-6) % 2 == 1, VDD, 0.0)
-    write_record(tmp_path / "quiet.dat", {"time": time, "v(wake)": wake, "schm": np.zeros_like(time)})
+    write_record(tmp_path / "quiet.dat", quiet_columns(time, wake, np.zeros_like(time)))
     assert figures(measure_lines("quiet", tmp_path))["transitions"] == 19
+
+
+# damping steps
+
+def test_quiet_without_steps(tmp_path):
+    time = grid(2e-3, 1e-6)
+    write_record(tmp_path / "quiet.dat", quiet_columns(time, np.zeros_like(time), np.zeros_like(time)))
+    assert figures(measure_lines("quiet", tmp_path))["damp_steps"] == 0
+
+
+@pytest.mark.parametrize("steps, count", [((0.5e-3,), 1), ((0.5e-3, 0.6e-3), 2), ((1.99e-3, 1.999e-3), 2)])
+def test_quiet_counts_engaged_steps(tmp_path, steps, count):
+    time = grid(2e-3, 1e-6)
+    write_record(tmp_path / "quiet.dat", quiet_columns(time, np.zeros_like(time), np.zeros_like(time), steps))
+    assert figures(measure_lines("quiet", tmp_path))["damp_steps"] == count
+
+
+def test_step_line_high_only_in_power_up_is_not_counted(tmp_path):
+    time = grid(2e-3, 1e-6)
+    columns = quiet_columns(time, np.zeros_like(time), np.zeros_like(time))
+    columns["v(damp2)"] = np.where(time < 20e-6, VDD, 0.0)
+    write_record(tmp_path / "quiet.dat", columns)
+    assert figures(measure_lines("quiet", tmp_path))["damp_steps"] == 0
+
+
+def test_decode_reads_steps(tmp_path):
+    write_record(tmp_path / "decode.dat", decode_columns(PATTERN, steps=(0.3e-3, 0.33e-3)))
+    values = figures(measure_lines("decode_strong", tmp_path, "--stop", "2.4e-3", "--expect", EXPECT))
+    assert values["damp_steps"] == 2
+    assert values["bit_errors"] == 0
+    assert values["extra_wake_edges"] == 0
+
+
+def test_missing_step_column_is_refused(tmp_path):
+    columns = decode_columns(PATTERN)
+    del columns["v(damp2)"]
+    write_record(tmp_path / "decode.dat", columns)
+    with pytest.raises(WaveformError, match="header"):
+        measure_lines("decode_mid", tmp_path, "--stop", "2.4e-3", "--expect", EXPECT)
 
 
 def test_quiet_record_short_of_two_ms(tmp_path):
     time = grid(1.5e-3, 1e-6)
-    write_record(tmp_path / "quiet.dat", {"time": time, "v(wake)": np.zeros_like(time), "schm": np.zeros_like(time)})
+    write_record(tmp_path / "quiet.dat", quiet_columns(time, np.zeros_like(time), np.zeros_like(time)))
     with pytest.raises(WaveformError, match="short of"):
         measure_lines("quiet", tmp_path)
 
@@ -467,7 +523,8 @@ def test_script_prints_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert [line for line in lines if " = " in line] == [line for line in lines if FIGURE.fullmatch(line)]
-    assert figures(lines) == {"bit_errors": 0, "first_assert_us": pytest.approx(225.5, abs=0.1), "extra_wake_edges": 0}
+    assert figures(lines) == {"bit_errors": 0, "first_assert_us": pytest.approx(225.5, abs=0.1), "extra_wake_edges": 0,
+                              "damp_steps": 0}
     assert "delivered bits: 1 0 1 0 0 1 0" in lines
 
 

@@ -1,0 +1,132 @@
+.subckt kw_damp inp inn sensep sensen ib settle damp1 damp2 vdd vss
+
+* bias diode, 0.5 uA sunk by kw_bias, and its copies
+xpd ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xpoff cmb ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xptimer timer ib vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 50 nA at tt
+
+* threshold
+* the negative gate sits I R above the positive one, and I R across high_po is
+* ptat like the schmitt trigger's hysteresis, so the threshold tracks it
+xroff cmb cma vss sky130_fd_pr__res_high_po_0p35 l=560
+* the narrow long diode puts cma near 0.8 V, so the tail keeps its headroom
+xncm cma cma vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=6 nf=1 ad=0.26 as=0.26 pd=2.38 ps=2.38
+
+* input coupling, one 30 um unit a side with the top plate on the gate
+xccp gp sensep sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccn gn sensen sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrbp gp cma vss sky130_fd_pr__res_high_po_0p35 l=3200
+xrbn gn cmb vss sky130_fd_pr__res_high_po_0p35 l=3200
+xssp gp settle cma vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xssn gn settle cmb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* comparator, nmos pair with a pmos mirror
+* gn carries the tail at rest, and dp falls only when sensep - sensen
+* exceeds the threshold
+xntail src cma vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=6 nf=1 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xnp dp gp src vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnn dn gn src vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpmd dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpmo dp dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* second stage on a quarter of the tail, since dp falls only to the pair's source
+xpgain sense dp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnload sense cma vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xphn hitn sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnhn hitn sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* hit filter
+* sense is a weak node, and a solver step taken across a schmitt edge can
+* swing it for one iteration, so the latches see hit only through a slow
+* current-starved node that no single step of 100 ns can carry past threshold
+xpfl strong hitn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnfl strong hitn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcfl strong vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xphs strongb strong vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnhs strongb strong vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xphit hit strongb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnhit hit strongb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* step 1 latch, set by the first hit and cleared by settle
+xpa1 ta1 settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpa2 q1 q1b ta1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xna1 q1 settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xna2 q1 q1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpa3 ta2 hit vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpa4 q1b q1 ta2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xna3 q1b hit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xna4 q1b q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* dwell timer, 50 nA into 2.5 pF crosses the inverter near 35 us after step 1
+* step 2 waits for it, so the tank's decay after step 1 cannot set it
+xct1 timer vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xct2 timer vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xntr timer q1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* long first inverter limits crowbar current on the slow ramp
+xpar armedb timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnar armedb timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* step 2 set, hit while armed
+xps1 ts1 strongb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xps2 set2 armedb ts1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xns1 set2 strongb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xns2 set2 armedb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* step 2 latch
+xpb1 tb1 settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpb2 q2 q2b tb1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnb1 q2 settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb2 q2 q2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpb3 tb2 set2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpb4 q2b q2 tb2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnb3 q2b set2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb4 q2b q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* switch drivers and outputs
+xpo1 d1b q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xno1 d1b q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpo2 damp1 d1b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xno2 damp1 d1b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpo3 d2b q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xno3 d2b q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpo4 damp2 d2b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xno4 damp2 d2b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* step 1 shunt, 18.4 kohm across the tank divides its q by 3
+* the switch sits between the two halves, so it carries only the pins'
+* common mode and a small part of their swing
+xr1p inp s1p vss sky130_fd_pr__res_high_po_1p41 l=37
+xr1n inn s1n vss sky130_fd_pr__res_high_po_1p41 l=37
+xn1 s1p damp1 s1n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.48 pd=22.9 ps=28.48
+xp1 s1p d1b s1n vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.48 pd=22.9 ps=28.48
+
+* step 2 shunt, 6.1 kohm more, 4.6 kohm in all divides q by 9
+xr2p inp s2p vss sky130_fd_pr__res_high_po_1p41 l=12.4
+xr2n inn s2n vss sky130_fd_pr__res_high_po_1p41 l=12.4
+xn2 s2p damp2 s2n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.48 pd=22.9 ps=28.48
+xp2 s2p d2b s2n vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.48 pd=22.9 ps=28.48
+
+* wire loads
+cw_src src vss 3f
+cw_cma cma vss 5f
+cw_cmb cmb vss 5f
+cw_dp dp vss 2f
+cw_dn dn vss 2f
+cw_sense sense vss 2f
+cw_hit hit vss 3f
+cw_hitn hitn vss 2f
+cw_strongb strongb vss 2f
+cw_q1 q1 vss 2f
+cw_q1b q1b vss 3f
+cw_q2 q2 vss 2f
+cw_q2b q2b vss 2f
+cw_set2 set2 vss 2f
+cw_armedb armedb vss 2f
+cw_d1b d1b vss 5f
+cw_d2b d2b vss 5f
+cw_s1p s1p vss 3f
+cw_s1n s1n vss 3f
+cw_s2p s2p vss 3f
+cw_s2n s2n vss 3f
+
+.ends kw_damp
