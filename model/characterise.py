@@ -207,7 +207,8 @@ def detector_timing(parameters):
         level = -level
         signal[int(round(edge * DETECTOR_SAMPLE_HZ)):] = level
     signal *= max(abs(chain.upper), abs(chain.lower)) * 2
-    wake, _, _ = kernels.run_numba(signal, chain)
+    silent = np.zeros(count)
+    wake = kernels.run_numba(silent, silent, signal, chain).wake
     changes = np.nonzero(np.diff(wake.astype(np.int8)))[0] + 1
     if changes.size != 2:
         raise BenchError(f"the model's detector changed {changes.size} times on the detector bench's edges")

@@ -34,15 +34,52 @@ def tank_impedance(frequency, tank):
     return 1 / admittance
 
 
-# keyed carrier through the tank, one first-order step per sample
+def envelope_decay(sample_s, tau):
+    return math.exp(-sample_s / tau)
+
+
+# one sample of the envelope relaxing toward key x steady, with
+# weight = steady (1 - decay); scipy's lfilter rounds exactly this way
+def envelope_sample(level, key, weight, decay):
+    return weight * key + decay * level
+
+
+# keyed carrier through the undamped tank
 def tank_envelope(keying, sample_s, tau):
-    step = 1 - math.exp(-sample_s / tau)
+    decay = envelope_decay(sample_s, tau)
     envelope = np.empty(len(keying))
     level = 0.0
     for index, key in enumerate(keying):
-        level += (key - level) * step
+        level = envelope_sample(level, key, 1 - decay, decay)
         envelope[index] = level
     return envelope
+
+
+# tank damping
+
+# a shunt Rs across the tank leaves Rt || Rs, which divides the steady
+# amplitude and the envelope's time constant by k = (Rt + Rs) / Rs
+def damping_ratio(tank, shunt_ohm):
+    return (tank["resistance_ohm"] + shunt_ohm) / shunt_ohm
+
+
+def damped_resistance(tank, shunt_ohm):
+    return tank["resistance_ohm"] * shunt_ohm / (tank["resistance_ohm"] + shunt_ohm)
+
+
+def damped_level(tank, shunt_ohm):
+    return damped_resistance(tank, shunt_ohm) / tank["resistance_ohm"]
+
+
+def damped_envelope_tau(tank, shunt_ohm):
+    return 2 * damped_resistance(tank, shunt_ohm) * tank["capacitance_f"]
+
+
+# steps latch on the positive excursion at the schmitt pins: step 1 on the
+# first sample above the threshold, step 2 on the first one a dwell later;
+# written with & and | so that it takes arrays as well as numbers
+def damping_engages(steps, value, since_first, threshold, dwell_samples):
+    return (value > threshold) & ((steps == 0) | ((steps == 1) & (since_first >= dwell_samples)))
 
 
 # amplifier stages
@@ -67,6 +104,8 @@ def input_divider(frequency, tank, front_end):
     return 1 / (1 + tank_impedance(frequency, tank) * admittance)
 
 
+# the chain stays linear at every amplitude, so the model does not show the
+# stages saturating as the transistors do at large inputs
 def chain_response(frequency, parameters):
     return (input_divider(frequency, parameters["tank"], parameters["front_end"])
             * stage_response(frequency, parameters["stage1"])

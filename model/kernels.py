@@ -1,15 +1,35 @@
+import math
+from collections import namedtuple
+
 import numba
 import numpy as np
+from scipy.signal import lfilter
+
+import equations
 
 IDLE, COUNT, WAIT = 0, 1, 2
 
+# engaged holds the sample of each damping step, or -1
+Outcome = namedtuple("Outcome", "wake strobe_tick strobe_bit engaged envelope")
+
 
 class Chain:
-    """The schmitt trigger, detector and decoder settings that both kernels take, in samples and volts."""
+    """The tank, damping, schmitt trigger, detector and decoder settings that both kernels take, in samples and volts."""
 
     def __init__(self, parameters, sample_hz):
+        tank, damp = parameters["tank"], parameters["damp"]
         schmitt, detector, decoder = parameters["schmitt"], parameters["detector"], parameters["decoder"]
         self.sample_s = 1 / sample_hz
+
+        # envelope per sample with no step, step 1 and both steps engaged
+        shunts = (damp["shunt1_ohm"], damp["shunt2_ohm"])
+        levels = [1.0] + [equations.damped_level(tank, shunt) for shunt in shunts]
+        taus = [equations.tank_envelope_tau(tank)] + [equations.damped_envelope_tau(tank, shunt) for shunt in shunts]
+        self.decays = np.array([equations.envelope_decay(self.sample_s, tau) for tau in taus])
+        self.weights = np.array([level * (1 - decay) for level, decay in zip(levels, self.decays)])
+        self.threshold = damp["threshold_v"]
+        self.dwell_samples = int(math.ceil(damp["dwell_s"] * sample_hz - 1e-6))
+
         self.upper = schmitt["upper_v"]
         self.lower = schmitt["lower_v"]
         self.top = detector["top_v"]
@@ -26,7 +46,8 @@ class Chain:
         self.edge_window = int(decoder["edge_window"])
 
     def arguments(self):
-        return (self.upper, self.lower, self.top, self.rise_per_sample, self.fall_per_sample, self.pulse_samples,
+        return (self.weights, self.decays, self.threshold, self.dwell_samples,
+                self.upper, self.lower, self.top, self.rise_per_sample, self.fall_per_sample, self.pulse_samples,
                 self.assert_v, self.release_v, self.samples_per_tick, self.sample_delay, self.edge_window)
 
 
@@ -35,18 +56,29 @@ def _segment_level(level, slope, steps, top):
     return min(top, max(0.0, level + slope * steps))
 
 
-# the numpy kernel calls the plain function, the numba kernel a compiled copy
-_hold = numba.njit(cache=True)(_segment_level)
+# the numpy kernel calls the plain functions, the numba kernel compiled copies.
+# nothing is cached on disk, because numba would check only this file for
+# changes and keep stale copies of the equations inside a cached _run
+_hold = numba.njit(_segment_level)
+_envelope = numba.njit(equations.envelope_sample)
+_engages = numba.njit(equations.damping_engages)
 
 
-@numba.njit(cache=True)
-def _run(signal, upper, lower, top, rise, fall, pulse_samples, assert_v, release_v,
+@numba.njit
+def _run(keying, carrier, background, weights, decays, threshold, dwell_samples,
+         upper, lower, top, rise, fall, pulse_samples, assert_v, release_v,
          samples_per_tick, sample_delay, edge_window):
-    count_samples = signal.size
+    count_samples = keying.size
+    envelope = np.empty(count_samples)
+    engaged = np.full(2, -1, dtype=np.int64)
     wake = np.zeros(count_samples, dtype=np.uint8)
     strobe_tick = np.empty(count_samples // (samples_per_tick * sample_delay) + 1, dtype=np.int64)
     strobe_bit = np.empty(strobe_tick.size, dtype=np.uint8)
     strobes = 0
+
+    level = 0.0
+    steps = 0
+    first = 0
 
     state = 0
     start = 0
@@ -64,8 +96,18 @@ def _run(signal, upper, lower, top, rise, fall, pulse_samples, assert_v, release
     held = 0
 
     for index in range(count_samples):
+        level = _envelope(level, keying[index], weights[steps], decays[steps])
+        envelope[index] = level
+        value = level * carrier[index] + background[index]
+
+        # a step takes effect from the next sample
+        if steps < 2 and _engages(steps, value, index - first, threshold, dwell_samples):
+            engaged[steps] = index
+            if steps == 0:
+                first = index
+            steps += 1
+
         edge = False
-        value = signal[index]
         if state == 0 and value > upper:
             state = 1
             edge = True
@@ -84,11 +126,11 @@ def _run(signal, upper, lower, top, rise, fall, pulse_samples, assert_v, release
             slope = fall
             pulsing = True
             pulse_end = index + pulse_samples
-        level = _hold(start_level, slope, index - start, top)
+        hold = _hold(start_level, slope, index - start, top)
 
-        if latch == 0 and level < assert_v:
+        if latch == 0 and hold < assert_v:
             latch = 1
-        elif latch == 1 and level > release_v:
+        elif latch == 1 and hold > release_v:
             latch = 0
         wake[index] = latch
 
@@ -122,14 +164,48 @@ def _run(signal, upper, lower, top, rise, fall, pulse_samples, assert_v, release
             sync = meta
             meta = latch
 
-    return wake, strobe_tick[:strobes], strobe_bit[:strobes]
+    return wake, strobe_tick[:strobes], strobe_bit[:strobes], engaged, envelope
 
 
-def run_numba(signal, chain):
-    return _run(np.ascontiguousarray(signal, dtype=np.float64), *chain.arguments())
+def _inputs(keying, carrier, background):
+    arrays = [np.ascontiguousarray(array, dtype=np.float64) for array in (keying, carrier, background)]
+    if arrays[0].ndim != 1 or any(array.shape != arrays[0].shape for array in arrays):
+        raise ValueError("keying, carrier and background must be one-dimensional and of one length")
+    return arrays
+
+
+# the schmitt input is the tank envelope times the carrier at the pins, plus
+# whatever else reaches them (the chain's noise, or a test signal)
+def run_numba(keying, carrier, background, chain):
+    return Outcome(*_run(*_inputs(keying, carrier, background), *chain.arguments()))
 
 
 # the same chain in plain numpy, event by event, for the speed comparison
+
+def _tank_numpy(keying, carrier, background, chain):
+    count_samples = keying.size
+    envelope = np.empty(count_samples)
+    signal = np.empty(count_samples)
+    engaged = np.full(2, -1, dtype=np.int64)
+    start, level = 0, 0.0
+    for steps in range(3):
+        if start >= count_samples:
+            break
+        decay = chain.decays[steps]
+        envelope[start:], _ = lfilter([chain.weights[steps]], [1.0, -decay], keying[start:], zi=[decay * level])
+        signal[start:] = envelope[start:] * carrier[start:] + background[start:]
+        if steps == 2:
+            break
+        since_first = np.arange(start, count_samples) - max(engaged[0], 0)
+        fires = np.flatnonzero(equations.damping_engages(steps, signal[start:], since_first,
+                                                         chain.threshold, chain.dwell_samples))
+        if fires.size == 0:
+            break
+        engaged[steps] = start + fires[0]
+        level = envelope[engaged[steps]]
+        start = engaged[steps] + 1
+    return signal, envelope, engaged
+
 
 def _schmitt_numpy(signal, chain):
     above = signal > chain.upper
@@ -203,9 +279,9 @@ def _decoder_numpy(wake, chain):
     return np.array(strobe_tick, np.int64), np.array(strobe_bit, np.uint8)
 
 
-def run_numpy(signal, chain):
-    signal = np.asarray(signal, dtype=np.float64)
+def run_numpy(keying, carrier, background, chain):
+    signal, envelope, engaged = _tank_numpy(*_inputs(keying, carrier, background), chain)
     edges = _schmitt_numpy(signal, chain)
     wake = _detector_numpy(edges, signal.size, chain)
     strobe_tick, strobe_bit = _decoder_numpy(wake, chain)
-    return wake, strobe_tick, strobe_bit
+    return Outcome(wake, strobe_tick, strobe_bit, engaged, envelope)

@@ -23,6 +23,7 @@ SCHEMA = {
         "assert_v": "positive",
         "release_v": "positive",
     },
+    "damp": {"threshold_v": "positive", "dwell_s": "positive", "shunt1_ohm": "positive", "shunt2_ohm": "positive"},
     "decoder": {"clock_hz": "positive", "sample_delay": "positive", "edge_window": "positive"},
     "transistors": {"gain_db": "any", "noise_uvrms": "positive", "assert_us": "positive", "hold_us": "positive"},
 }
@@ -84,6 +85,8 @@ def validate(parameters):
         raise ParameterError("detector.release_v is not above detector.assert_v")
     if checked["detector"]["discharge_v_per_s"] <= checked["detector"]["recharge_v_per_s"]:
         raise ParameterError("detector.discharge_v_per_s does not exceed the recharge")
+    if checked["damp"]["shunt2_ohm"] >= checked["damp"]["shunt1_ohm"]:
+        raise ParameterError("damp.shunt2_ohm is not below damp.shunt1_ohm")
     checked["sources"] = parameters.get("sources", {})
     return checked
 

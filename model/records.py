@@ -6,7 +6,6 @@ import time
 from pathlib import Path
 
 import numpy as np
-from scipy.signal import lfilter
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
@@ -62,17 +61,19 @@ def carrier_gain(parameters):
     return float(np.abs(equations.chain_response(equations.CARRIER_HZ, parameters)))
 
 
-def burst_signals(parameters, bits, amplitude_vpp, rng):
-    tau = equations.tank_envelope_tau(parameters["tank"])
-    step = 1 - math.exp(-1 / (SAMPLE_HZ * tau))
-    rows = []
+# keying, the undamped carrier at the schmitt pins and the chain's noise, one
+# row a burst; the kernels put the tank envelope with its damping in between
+def burst_stimulus(parameters, bits, amplitude_vpp, rng):
+    peak = amplitude_vpp / 2 * carrier_gain(parameters)
+    keyings, carriers = [], []
     for row_bits in bits:
-        envelope = lfilter([step], [1, step - 1], keying([1, *row_bits]))
+        keyings.append(keying([1, *row_bits]))
         phase = rng.uniform(0, 2 * math.pi)
-        time_s = np.arange(envelope.size) / SAMPLE_HZ
-        rows.append(envelope * np.sin(2 * math.pi * equations.CARRIER_HZ * time_s + phase))
-    signal = np.array(rows) * (amplitude_vpp / 2 * carrier_gain(parameters))
-    return signal + NoiseSource(parameters, signal.shape[1]).draw(signal.shape[0], rng)
+        time_s = np.arange(keyings[-1].size) / SAMPLE_HZ
+        carriers.append(peak * np.sin(2 * math.pi * equations.CARRIER_HZ * time_s + phase))
+    keyings = np.array(keyings)
+    noise = NoiseSource(parameters, keyings.shape[1]).draw(keyings.shape[0], rng)
+    return keyings, np.array(carriers), noise
 
 
 # strobes count up to an eighth of a bit after the burst, as on the transistors
@@ -88,33 +89,38 @@ def bit_errors(strobe_tick, strobe_bit, expected, end_tick):
     return edit_distance(delivered, list(expected))
 
 
+# bit errors, failed bursts, and bursts that engaged step 1 and step 2
 def ber_point(parameters, amplitude_vpp, bursts, rng, kernel=kernels.run_numba):
     chain = kernels.Chain(parameters, SAMPLE_HZ)
     errors = failed = 0
+    stepped = np.zeros(2, dtype=int)
     for first in range(0, bursts, BATCH):
         rows = min(BATCH, bursts - first)
         bits = rng.integers(0, 2, size=(rows, DATA_BITS))
-        signals = burst_signals(parameters, bits, amplitude_vpp * 1e-3, rng)
+        stimulus = burst_stimulus(parameters, bits, amplitude_vpp * 1e-3, rng)
         end_tick = burst_end_tick(chain, bits[0])
-        for signal, expected in zip(signals, bits):
-            _, strobe_tick, strobe_bit = kernel(signal, chain)
-            count = bit_errors(strobe_tick, strobe_bit, expected, end_tick)
+        for keyed, carrier, noise, expected in zip(*stimulus, bits):
+            outcome = kernel(keyed, carrier, noise, chain)
+            count = bit_errors(outcome.strobe_tick, outcome.strobe_bit, expected, end_tick)
             errors += count
             failed += count > 0
-    return errors, failed
+            stepped += outcome.engaged >= 0
+    return int(errors), int(failed), int(stepped[0]), int(stepped[1])
 
 
+# wakes and damping steps engaged by noise alone, each segment from enable
 def false_wakes(parameters, seconds, rng, segment_s=1.0):
     chain = kernels.Chain(parameters, SAMPLE_HZ)
     count = int(round(segment_s * SAMPLE_HZ))
     segments = int(math.ceil(seconds / segment_s))
     source = NoiseSource(parameters, count)
-    wakes = 0
+    silent = np.zeros(count)
+    wakes = steps = 0
     for _ in range(segments):
-        signal = source.draw(1, rng)[0]
-        wake, _, _ = kernels.run_numba(signal, chain)
-        wakes += int(np.count_nonzero(np.diff(wake.astype(np.int8), prepend=np.int8(0)) > 0))
-    return wakes, segments * segment_s
+        outcome = kernels.run_numba(silent, silent, source.draw(1, rng)[0], chain)
+        wakes += int(np.count_nonzero(np.diff(outcome.wake.astype(np.int8), prepend=np.int8(0)) > 0))
+        steps += int(np.count_nonzero(outcome.engaged >= 0))
+    return wakes, segments * segment_s, steps
 
 
 # rice's rate of upward crossings of the schmitt trigger's upper trip by the
@@ -131,16 +137,17 @@ def crossing_rate(parameters):
 def speed(parameters, bursts, rng):
     chain = kernels.Chain(parameters, SAMPLE_HZ)
     bits = rng.integers(0, 2, size=(bursts, DATA_BITS))
-    signals = burst_signals(parameters, bits, 1e-3, rng)
-    kernels.run_numba(signals[0], chain)
+    stimulus = list(zip(*burst_stimulus(parameters, bits, 1e-3, rng)))
+    kernels.run_numba(*stimulus[0], chain)
     timings = {}
     outputs = {}
     for name, kernel in (("numba", kernels.run_numba), ("numpy", kernels.run_numpy)):
         start = time.perf_counter()
-        outputs[name] = [kernel(signal, chain) for signal in signals]
+        outputs[name] = [kernel(*row, chain) for row in stimulus]
         timings[name] = time.perf_counter() - start
-    same = all(np.array_equal(first[0], second[0]) and np.array_equal(first[1], second[1])
-               and np.array_equal(first[2], second[2]) for first, second in zip(outputs["numba"], outputs["numpy"]))
+    same = all(np.array_equal(first_field, second_field)
+               for first, second in zip(outputs["numba"], outputs["numpy"])
+               for first_field, second_field in zip(first, second))
     record_bits = bursts * (DATA_BITS + 1 + (LEAD_S + TAIL_S) / BIT_S)
     return {name: record_bits / seconds for name, seconds in timings.items()}, same
 
@@ -149,7 +156,7 @@ def speed(parameters, bursts, rng):
 
 def parameter_lines(parameters, source):
     corner = parameters["corner"]
-    schmitt, detector = parameters["schmitt"], parameters["detector"]
+    schmitt, detector, damp, tank = parameters["schmitt"], parameters["detector"], parameters["damp"], parameters["tank"]
     stage1, stage2 = parameters["stage1"], parameters["stage2"]
     noise_rms, deviation = equations.integrated_noise(parameters["noise"], 20e3, 1e6), crossing_rate(parameters)[1]
     return [
@@ -164,11 +171,17 @@ def parameter_lines(parameters, source):
         f"detector: top {detector['top_v']:.3f} V, recharge {detector['recharge_v_per_s'] * 1e-6:.4f} V/us, "
         f"discharge {detector['discharge_v_per_s'] * 1e-6:.4f} V/us for {detector['pulse_s'] * 1e6:.3f} us, "
         f"assert below {detector['assert_v']:.3f} V, release above {detector['release_v']:.3f} V",
+        f"damping: threshold {damp['threshold_v'] * 1e3:.1f} mV at the schmitt pins, dwell {damp['dwell_s'] * 1e6:.2f} us",
+        *(f"damping step {step}: {damp[key] * 1e-3:.4g} kOhm across the tank, "
+          f"k {equations.damping_ratio(tank, damp[key]):.3f}, "
+          f"envelope time constant {equations.damped_envelope_tau(tank, damp[key]) * 1e6:.2f} us"
+          for step, key in ((1, "shunt1_ohm"), (2, "shunt2_ohm"))),
     ]
 
 
 def write_report(path, command, parameters, source, header, rows):
-    lines = [f"# generated by {command}", "# model record, not a transistor simulation"]
+    lines = [f"# generated by {command}", "# model record, not a transistor simulation",
+             "# the model's chain is linear and does not show the stages saturating at large inputs"]
     lines += [f"# {line}" for line in parameter_lines(parameters, source)]
     lines.append(header)
     lines += rows
@@ -184,18 +197,19 @@ def run_ber(options, parameters, arguments):
     bits_per_point = options.bursts * DATA_BITS
     rows = []
     for amplitude in AMPLITUDES_MVPP:
-        errors, failed = ber_point(parameters, amplitude, options.bursts, rng)
+        errors, failed, step1, step2 = ber_point(parameters, amplitude, options.bursts, rng)
         rate = errors / bits_per_point
         bound = NO_EVENT_BOUND / bits_per_point if errors == 0 else rate
-        rows.append(f"{amplitude:g},{bits_per_point},{errors},{failed},{rate:.4g},{'upper bound' if errors == 0 else 'measured'} {bound:.3g}")
+        estimate = f"{'upper bound' if errors == 0 else 'measured'} {bound:.3g}"
+        rows.append(f"{amplitude:g},{bits_per_point},{errors},{failed},{rate:.4g},{estimate},{step1},{step2}")
         print(rows[-1], flush=True)
     write_report(options.output, command_line(arguments), parameters, options.params,
-                 "mvpp,bits,bit_errors,failed_bursts,ber,estimate", rows)
+                 "mvpp,bits,bit_errors,failed_bursts,ber,estimate,step1_bursts,step2_bursts", rows)
 
 
 def run_false_wake(options, parameters, arguments):
     rng = np.random.default_rng(options.seed)
-    wakes, seconds = false_wakes(parameters, options.seconds, rng)
+    wakes, seconds, steps = false_wakes(parameters, options.seconds, rng)
     hours = seconds / 3600
     if wakes == 0:
         estimate = f"below {NO_EVENT_BOUND / hours:.3g} per hour at 95 % confidence"
@@ -204,10 +218,10 @@ def run_false_wake(options, parameters, arguments):
         estimate = f"{wakes / hours:.4g} per hour with a standard deviation of {spread:.3g}"
     rate, deviation = crossing_rate(parameters)
     row = (f"{parameters['corner']['name']},{seconds:g},{wakes},{estimate},"
-           f"{rate * 3600:.3g},{deviation * 1e3:.4g}")
+           f"{rate * 3600:.3g},{deviation * 1e3:.4g},{steps}")
     print(row)
     write_report(options.output, command_line(arguments), parameters, options.params,
-                 "corner,record_s,wakes,rate,rice_upper_crossings_per_hour,noise_mvrms", [row])
+                 "corner,record_s,wakes,rate,rice_upper_crossings_per_hour,noise_mvrms,damping_steps", [row])
 
 
 def run_speed(options, parameters, arguments):

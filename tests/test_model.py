@@ -14,6 +14,7 @@ import records
 from parameters import ParameterError
 
 TANK = {"inductance_h": 4.7e-3, "capacitance_f": 345e-12, "resistance_ohm": 36.9e3}
+CASES = characterise.ROOT / "tests" / "cases"
 
 
 def example_parameters():
@@ -28,9 +29,26 @@ def example_parameters():
         "schmitt": {"upper_v": 0.050, "lower_v": -0.048, "load_ratio": 3.0},
         "detector": {"top_v": 1.8, "recharge_v_per_s": 0.046e6, "discharge_v_per_s": 0.31e6, "pulse_s": 1.3e-6,
                      "assert_v": 0.47, "release_v": 0.82},
+        "damp": {"threshold_v": 0.3, "dwell_s": 30e-6, "shunt1_ohm": 18.4e3, "shunt2_ohm": 4.6e3},
         "decoder": {"clock_hz": 1e6, "sample_delay": 188, "edge_window": 125},
         "transistors": {"gain_db": 47.2, "noise_uvrms": 17.6, "assert_us": 20.5, "hold_us": 18.9},
     }
+
+
+def quiet_parameters(**damp):
+    parameters = parameter_file.validate(example_parameters())
+    parameters["noise"]["density_v_rthz"] = [1e-12] * len(parameters["noise"]["frequency_hz"])
+    parameters["damp"].update(damp)
+    return parameters
+
+
+# both kernels, which must agree on every output
+def run_both(keying, carrier, background, chain):
+    fast = kernels.run_numba(keying, carrier, background, chain)
+    plain = kernels.run_numpy(keying, carrier, background, chain)
+    for name, first, second in zip(kernels.Outcome._fields, fast, plain):
+        np.testing.assert_array_equal(first, second, err_msg=name)
+    return fast
 
 
 # known answers
@@ -134,39 +152,40 @@ def test_deck_keeps_the_top_level_and_drops_listed_cells():
 
 # kernels
 
-def test_kernels_agree_on_noisy_bursts():
+def test_kernels_agree_on_noisy_bursts_with_steps_engaging():
     parameters = parameter_file.validate(example_parameters())
     chain = kernels.Chain(parameters, records.SAMPLE_HZ)
     rng = np.random.default_rng(5)
-    bits = rng.integers(0, 2, size=(6, records.DATA_BITS))
-    for amplitude in (0.4e-3, 1e-3, 6e-3):
-        for signal in records.burst_signals(parameters, bits, amplitude, rng):
-            fast = kernels.run_numba(signal, chain)
-            plain = kernels.run_numpy(signal, chain)
-            for first, second in zip(fast, plain):
-                np.testing.assert_array_equal(first, second)
+    bits = rng.integers(0, 2, size=(4, records.DATA_BITS))
+    engaged = {}
+    for amplitude in (0.4e-3, 1e-3, 6e-3, 0.05, 1.0):
+        for row in zip(*records.burst_stimulus(parameters, bits, amplitude, rng)):
+            engaged[amplitude] = run_both(*row, chain).engaged
+    assert list(engaged[1e-3]) == [-1, -1]
+    assert engaged[6e-3][0] >= 0 and engaged[6e-3][1] == -1
+    assert all(engaged[1.0] >= 0)
 
 
 def test_clean_burst_decodes_its_bits():
-    parameters = parameter_file.validate(example_parameters())
-    parameters["noise"]["density_v_rthz"] = [1e-12] * len(parameters["noise"]["frequency_hz"])
+    parameters = quiet_parameters()
     chain = kernels.Chain(parameters, records.SAMPLE_HZ)
     expected = [1, 0, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 0, 1]
-    signal = records.burst_signals(parameters, [expected], 1e-3, np.random.default_rng(1))[0]
-    _, strobe_tick, strobe_bit = kernels.run_numba(signal, chain)
-    assert list(strobe_bit) == expected
-    assert records.bit_errors(strobe_tick, strobe_bit, expected, records.burst_end_tick(chain, expected)) == 0
+    row = [stimulus[0] for stimulus in records.burst_stimulus(parameters, [expected], 1e-3, np.random.default_rng(1))]
+    outcome = kernels.run_numba(*row, chain)
+    assert list(outcome.strobe_bit) == expected
+    assert records.bit_errors(outcome.strobe_tick, outcome.strobe_bit, expected,
+                              records.burst_end_tick(chain, expected)) == 0
 
 
 def test_swapped_chips_decode_inverted():
-    parameters = parameter_file.validate(example_parameters())
-    parameters["noise"]["density_v_rthz"] = [1e-12] * len(parameters["noise"]["frequency_hz"])
+    parameters = quiet_parameters()
     chain = kernels.Chain(parameters, records.SAMPLE_HZ)
     expected = [1, 0, 1, 0, 0, 1, 0]
-    signal = records.burst_signals(parameters, [expected], 1e-3, np.random.default_rng(1))[0]
+    row = [stimulus[0] for stimulus in records.burst_stimulus(parameters, [expected], 1e-3, np.random.default_rng(1))]
     inverted = [1 - bit for bit in expected]
-    _, strobe_tick, strobe_bit = kernels.run_numba(signal, chain)
-    assert records.bit_errors(strobe_tick, strobe_bit, inverted, records.burst_end_tick(chain, expected)) > 0
+    outcome = kernels.run_numba(*row, chain)
+    assert records.bit_errors(outcome.strobe_tick, outcome.strobe_bit, inverted,
+                              records.burst_end_tick(chain, expected)) > 0
 
 
 def test_detector_replay_matches_its_equations():
@@ -180,18 +199,123 @@ def test_detector_replay_matches_its_equations():
 def test_below_threshold_carrier_never_wakes():
     parameters = parameter_file.validate(example_parameters())
     chain = kernels.Chain(parameters, records.SAMPLE_HZ)
-    signal = records.burst_signals(parameters, [[1, 0, 1]], 0.1e-3, np.random.default_rng(2))[0]
-    wake, strobe_tick, _ = kernels.run_numba(signal, chain)
-    assert not wake.any()
-    assert strobe_tick.size == 0
+    row = [stimulus[0] for stimulus in records.burst_stimulus(parameters, [[1, 0, 1]], 0.1e-3,
+                                                                np.random.default_rng(2))]
+    outcome = kernels.run_numba(*row, chain)
+    assert not outcome.wake.any()
+    assert outcome.strobe_tick.size == 0
 
 
 def test_noise_above_the_trips_gives_false_wakes():
     parameters = parameter_file.validate(example_parameters())
     parameters["noise"]["density_v_rthz"] = [600e-9] * len(parameters["noise"]["frequency_hz"])
-    wakes, seconds = records.false_wakes(parameters, 0.05, np.random.default_rng(4), segment_s=0.05)
+    wakes, seconds, _ = records.false_wakes(parameters, 0.05, np.random.default_rng(4), segment_s=0.05)
     assert seconds == pytest.approx(0.05)
     assert wakes > 0
+
+
+# about 4.6 mVrms of noise against a threshold of 300 mV, then 5 mV
+def test_false_wake_record_counts_the_steps_that_noise_engages():
+    parameters = parameter_file.validate(example_parameters())
+    assert records.false_wakes(parameters, 0.02, np.random.default_rng(4), segment_s=0.01)[2] == 0
+    parameters["damp"]["threshold_v"] = 0.005
+    assert records.false_wakes(parameters, 0.02, np.random.default_rng(4), segment_s=0.01)[2] == 4
+
+
+# damping steps
+
+def test_damping_divides_amplitude_and_time_constant_by_k():
+    # a shunt of Rt / 2 leaves Rt / 3, so k = 3
+    shunt = TANK["resistance_ohm"] / 2
+    assert equations.damping_ratio(TANK, shunt) == pytest.approx(3.0)
+    assert equations.damped_level(TANK, shunt) == pytest.approx(1 / 3)
+    assert equations.damped_envelope_tau(TANK, shunt) == pytest.approx(equations.tank_envelope_tau(TANK) / 3)
+    assert equations.damping_ratio(TANK, 18.4e3) == pytest.approx(55.3 / 18.4)
+
+
+def spikes(count, samples, height=1.0):
+    background = np.zeros(count)
+    background[list(samples)] = height
+    return background
+
+
+def test_no_step_below_the_threshold():
+    chain = kernels.Chain(quiet_parameters(), records.SAMPLE_HZ)
+    count = 8000
+    carrier = 0.299 * np.sin(2 * math.pi * equations.CARRIER_HZ * np.arange(count) / records.SAMPLE_HZ)
+    background = spikes(count, [20, 7000], chain.threshold)
+    outcome = run_both(np.ones(count), carrier, background, chain)
+    assert outcome.envelope[-1] == pytest.approx(1.0, abs=1e-6)
+    assert list(outcome.engaged) == [-1, -1]
+
+
+def test_step_one_at_the_first_sample_above_the_threshold():
+    chain = kernels.Chain(quiet_parameters(), records.SAMPLE_HZ)
+    ramp = np.concatenate((np.linspace(0.0, 0.4, 401), np.zeros(2000)))
+    silent = np.zeros(ramp.size)
+    outcome = run_both(silent, silent, ramp, chain)
+    assert outcome.engaged[0] == 301
+    assert outcome.engaged[1] == -1
+
+
+def test_step_two_only_after_the_dwell():
+    chain = kernels.Chain(quiet_parameters(), records.SAMPLE_HZ)
+    assert chain.dwell_samples == 120
+    silent = np.zeros(3000)
+    outcome = run_both(silent, silent, spikes(3000, [1000, 1001, 1060, 1119, 1120, 1500]), chain)
+    assert list(outcome.engaged) == [1000, 1120]
+    outcome = run_both(silent, silent, spikes(3000, [1000, 1060, 1119]), chain)
+    assert list(outcome.engaged) == [1000, -1]
+
+
+def test_steps_divide_the_envelope_and_its_time_constant():
+    tank = TANK["resistance_ohm"]
+    chain = kernels.Chain(quiet_parameters(threshold_v=2.0, shunt1_ohm=tank / 2, shunt2_ohm=tank / 8),
+                          records.SAMPLE_HZ)
+    tau_samples = equations.tank_envelope_tau(TANK) * records.SAMPLE_HZ
+    count = 3000
+    keying = np.zeros(count)
+    keying[500:] = 1
+    ones = np.ones(count)
+
+    # each run engages its steps with spikes before the carrier starts
+    for engaging, ratio in (([], 1), ([10], 3), ([10, 200], 9)):
+        outcome = run_both(keying, ones, spikes(count, engaging, 10.0), chain)
+        assert list(outcome.engaged) == engaging + [-1] * (2 - len(engaging))
+        envelope = outcome.envelope[500:]
+        assert envelope[-1] == pytest.approx(1 / ratio, rel=1e-3 if ratio > 1 else 0.2)
+        settled = np.argmax(envelope > (1 - math.exp(-1)) / ratio)
+        assert settled == pytest.approx(tau_samples / ratio, abs=1.0)
+
+
+def test_envelope_relaxes_from_its_level_when_a_step_engages():
+    tank = TANK["resistance_ohm"]
+    chain = kernels.Chain(quiet_parameters(threshold_v=0.5, shunt1_ohm=tank / 2, shunt2_ohm=tank / 8),
+                          records.SAMPLE_HZ)
+    count = 2000
+    ones = np.ones(count)
+    outcome = run_both(ones, ones, np.zeros(count), chain)
+    first = outcome.engaged[0]
+    tau_samples = equations.tank_envelope_tau(TANK) * records.SAMPLE_HZ
+    assert first == pytest.approx(tau_samples * math.log(2), abs=1.0)
+    level = outcome.envelope[first]
+    later = outcome.envelope[first + np.arange(0, 200, 40)]
+    expected = 1 / 3 + (level - 1 / 3) * np.exp(-3 * np.arange(0, 200, 40) / tau_samples)
+    np.testing.assert_allclose(later, expected, atol=2e-3)
+    assert outcome.engaged[1] == -1
+
+
+def test_damping_decodes_a_burst_at_one_volt():
+    expected = [1, 0, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 0, 1]
+    for damp, decodes in (({}, True), ({"shunt1_ohm": 1e12, "shunt2_ohm": 0.9e12}, False)):
+        parameters = quiet_parameters(**damp)
+        chain = kernels.Chain(parameters, records.SAMPLE_HZ)
+        row = [stimulus[0] for stimulus in records.burst_stimulus(parameters, [expected], 1.0,
+                                                                    np.random.default_rng(1))]
+        outcome = kernels.run_numba(*row, chain)
+        errors = records.bit_errors(outcome.strobe_tick, outcome.strobe_bit, expected,
+                                    records.burst_end_tick(chain, expected))
+        assert (errors == 0) == decodes
 
 
 # parameter file
@@ -223,6 +347,8 @@ def test_garbled_parameter_file_fails(tmp_path):
     ("tank", "resistance_ohm", -36.9e3, "not positive"),
     ("schmitt", "upper_v", -0.06, "not above"),
     ("detector", "release_v", 0.3, "not above"),
+    ("damp", "threshold_v", -0.3, "not positive"),
+    ("damp", "shunt2_ohm", 18.4e3, "not below"),
 ])
 def test_bad_parameter_fails(group, field, value, message):
     parameters = copy.deepcopy(example_parameters())
@@ -232,6 +358,29 @@ def test_bad_parameter_fails(group, field, value, message):
         parameters[group][field] = value
     with pytest.raises(ParameterError, match=message):
         parameter_file.validate(parameters)
+
+
+def test_parameter_case_file_loads():
+    assert parameter_file.load(CASES / "model_params.json")["damp"]["shunt2_ohm"] == 4.6e3
+
+
+@pytest.mark.parametrize("field", ["threshold_v", "dwell_s", "shunt1_ohm", "shunt2_ohm"])
+def test_parameter_file_missing_a_damping_field_fails(tmp_path, field):
+    parameters = json.loads((CASES / "model_params.json").read_text())
+    del parameters["damp"][field]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(parameters))
+    with pytest.raises(ParameterError, match=f"damp.{field} is missing"):
+        parameter_file.load(path)
+
+
+def test_parameter_file_without_damping_fails(tmp_path):
+    parameters = json.loads((CASES / "model_params.json").read_text())
+    del parameters["damp"]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(parameters))
+    with pytest.raises(ParameterError, match="group damp is missing"):
+        parameter_file.load(path)
 
 
 def test_records_refuse_a_missing_parameter_file(tmp_path, capsys):
@@ -247,7 +396,7 @@ def test_records_refuse_a_missing_parameter_file(tmp_path, capsys):
 ])
 def test_record_rows_have_the_header_fields(tmp_path, monkeypatch, record, options):
     monkeypatch.setattr(records, "AMPLITUDES_MVPP", (1.0,))
-    monkeypatch.setattr(records, "false_wakes", lambda parameters, seconds, rng: (0, seconds))
+    monkeypatch.setattr(records, "false_wakes", lambda parameters, seconds, rng: (0, seconds, 0))
     path = tmp_path / "params.json"
     parameter_file.save(example_parameters(), path)
     output = tmp_path / "record.csv"
