@@ -19,7 +19,7 @@ import measure  # noqa: E402
 import parameters as parameter_file  # noqa: E402
 import waveform  # noqa: E402
 
-DECKS = ("stage1", "stage2", "ac", "noise", "schmitt", "detector")
+DECKS = ("stage1", "stage2", "ac", "noise", "schmitt", "detector", "damp")
 CELL_INCLUDE = re.compile(r"^\.include\s+\$ROOT/circuit/(kw_\w+)\.spice\s*$", re.I)
 FIT_BAND = (1e3, 5e6)
 SWEEP_STOP_HZ = 20e6
@@ -196,6 +196,12 @@ def detector_values(data, vdd):
     }
 
 
+# damping block, as its bench prints it
+def damp_values(log):
+    return {"threshold_v": printed(log, "threshold_mv") * 1e-3, "dwell_s": printed(log, "dwell_us") * 1e-6,
+            "shunt1_ohm": printed(log, "shunt1_kohm") * 1e3, "shunt2_ohm": printed(log, "shunt2_kohm") * 1e3}
+
+
 # the detector bench replayed through the model's detector
 def detector_timing(parameters):
     chain = kernels.Chain({**parameters, "decoder": {**parameters["decoder"], "clock_hz": DETECTOR_SAMPLE_HZ}},
@@ -265,6 +271,7 @@ def characterise(settings):
         "schmitt": {"upper_v": printed(logs["schmitt"], "rise_v"), "lower_v": printed(logs["schmitt"], "fall_v"),
                     "load_ratio": SCHMITT_LOAD_RATIO},
         "detector": detector_values(detector_data, vdd),
+        "damp": damp_values(logs["damp"]),
         "decoder": decoder_values(),
         "transistors": {"gain_db": transistor_gain, "noise_uvrms": printed(logs["noise"], "vn_uvrms"),
                         "assert_us": printed(logs["detector"], "assert_us"),
@@ -282,6 +289,7 @@ def figures(parameters):
     transistor_gain = parameters["transistors"]["gain_db"]
     schmitt = parameters["schmitt"]
     assert_us, hold_us = detector_timing(parameters)
+    tank, damp = parameters["tank"], parameters["damp"]
     return [
         ("gain_error_db", abs(model_gain - transistor_gain)),
         ("model_gain_db", model_gain),
@@ -297,6 +305,12 @@ def figures(parameters):
         ("envelope_tau_us", equations.tank_envelope_tau(parameters["tank"]) * 1e6),
         ("model_assert_us", assert_us),
         ("model_hold_us", hold_us),
+        ("model_threshold_mv", damp["threshold_v"] * 1e3),
+        ("model_dwell_us", damp["dwell_s"] * 1e6),
+        ("damp_ratio1", equations.damping_ratio(tank, damp["shunt1_ohm"])),
+        ("damp_ratio2", equations.damping_ratio(tank, damp["shunt2_ohm"])),
+        ("damped_tau1_us", equations.damped_envelope_tau(tank, damp["shunt1_ohm"]) * 1e6),
+        ("damped_tau2_us", equations.damped_envelope_tau(tank, damp["shunt2_ohm"]) * 1e6),
     ]
 
 

@@ -141,6 +141,34 @@ def test_front_end_admittance_from_the_divider():
     assert recovered["capacitance_f"] == pytest.approx(0.6e-12, rel=1e-6)
 
 
+def test_damping_figures_from_the_bench_log():
+    damp = characterise.damp_values((CASES / "model_damp.log").read_text())
+    assert damp == pytest.approx({"threshold_v": 0.3, "dwell_s": 30.028e-6, "shunt1_ohm": 18.4e3,
+                                  "shunt2_ohm": 4.6e3})
+    parameters = parameter_file.validate({**example_parameters(), "damp": damp})
+    figures = dict(characterise.figures(parameters))
+    assert figures["model_threshold_mv"] == pytest.approx(300.0)
+    assert figures["model_dwell_us"] == pytest.approx(30.028)
+    assert figures["damp_ratio1"] == pytest.approx((36.9 + 18.4) / 18.4)
+    assert figures["damp_ratio2"] == pytest.approx((36.9 + 4.6) / 4.6)
+    assert figures["damped_tau2_us"] == pytest.approx(25.461 * 4.6 / 41.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("model_damp_truncated.log", "dwell_us printed 0 times"),
+    ("model_damp_doubled.log", "shunt1_kohm printed 2 times"),
+])
+def test_broken_damping_log_fails(name, message):
+    with pytest.raises(characterise.BenchError, match=message):
+        characterise.damp_values((CASES / name).read_text())
+
+
+def test_nan_damping_figure_fails():
+    damp = characterise.damp_values((CASES / "model_damp_nan.log").read_text())
+    with pytest.raises(ParameterError, match="damp.dwell_s is not a finite number"):
+        parameter_file.validate({**example_parameters(), "damp": damp})
+
+
 def test_deck_keeps_the_top_level_and_drops_listed_cells():
     text = characterise.deck_text("ac", "/run/header.spice", "/run/cells.spice", {"kw_amp1", "kw_bias"})
     lines = text.splitlines()
