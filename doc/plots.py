@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import equations  # noqa: E402
 import parameters as parameter_file  # noqa: E402
+import records  # noqa: E402
 import waveform  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot", "hot_low")
@@ -69,11 +70,16 @@ def read_ber(path):
     return rows
 
 
+# a record made before the damping steps stops at 10 mVpp, so it is refused
+# rather than drawn short
 def ber_plot(documents, output):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        rows = read_ber(documents / f"ber_{corner}.csv")
+        path = documents / f"ber_{corner}.csv"
+        rows = read_ber(path)
         amplitude = np.array([float(row["mvpp"]) for row in rows])
+        if tuple(amplitude) != records.AMPLITUDES_MVPP:
+            raise PlotError(f"{path}: its amplitudes are not those of model/records.py, so run make records again")
         errors = np.array([int(row["bit_errors"]) for row in rows])
         bits = np.array([int(row["bits"]) for row in rows])
         bound = np.array([float(row["estimate"].split()[-1]) for row in rows])
@@ -85,6 +91,7 @@ def ber_plot(documents, output):
         axes.loglog(amplitude[~measured], bound[~measured], "v", color=COLOURS[corner], markersize=4,
                     markerfacecolor="none")
     axes.plot([], [], "v", color="grey", markerfacecolor="none", label="no error, 95 % bound")
+    axes.set_xlim(records.AMPLITUDES_MVPP[0] / 1.5, records.AMPLITUDES_MVPP[-1] * 1.5)
     axes.set_xlabel("input amplitude (mVpp)")
     axes.set_ylabel("bit-error rate")
     axes.grid(True, which="both", linewidth=0.3)

@@ -22,7 +22,8 @@ LEAD_S = 250e-6
 TAIL_S = 500e-6
 DATA_BITS = 16
 BATCH = 100
-AMPLITUDES_MVPP = (0.3, 0.4, 0.5, 0.6, 0.7, 0.85, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.5, 10.0)
+AMPLITUDES_MVPP = (0.3, 0.4, 0.5, 0.6, 0.7, 0.85, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.5, 10.0,
+                   15.0, 20.0, 30.0, 50.0, 70.0, 100.0, 150.0, 200.0, 300.0, 500.0, 700.0, 1000.0)
 
 # 95 % upper bound on a Poisson rate with no event seen, -ln(0.05) events
 NO_EVENT_BOUND = -math.log(0.05)
