@@ -339,6 +339,17 @@ cells breaks the npc.2 spacing rule. The flow now pads the tie cell by one
 site on each side whenever the placement is legalised (``flow/padding.tcl``,
 before detailed placement, clock tree synthesis and global routing).
 
+Stale compiled kernel
+---------------------
+
+The record kernel compiles the tank envelope and the damping step rule from
+their plain functions in ``model/equations.py``. With numba's disk cache on, a
+trial change to the step rule (the dwell compared with > instead of >=) still
+passed every model test, because numba checks only the file that defines a
+cached function for changes, and the cached kernel kept the old rule. Nothing
+is cached now. The kernel compiles in about 2.3 s at the start of each
+process, and the same change then fails the dwell test.
+
 Known hazards
 -------------
 
