@@ -38,7 +38,7 @@ def envelope_decay(sample_s, tau):
     return math.exp(-sample_s / tau)
 
 
-# one sample of the envelope relaxing toward key x steady, with
+# one sample of the envelope relaxing toward key times its steady level, with
 # weight = steady (1 - decay); scipy's lfilter rounds exactly this way
 def envelope_sample(level, key, weight, decay):
     return weight * key + decay * level

@@ -14,7 +14,7 @@ Outcome = namedtuple("Outcome", "wake strobe_tick strobe_bit engaged envelope")
 
 
 class Chain:
-    """The tank, damping, schmitt trigger, detector and decoder settings that both kernels take, in samples and volts."""
+    """The tank, damping, schmitt trigger, detector and decoder settings of both kernels, in samples and volts."""
 
     def __init__(self, parameters, sample_hz):
         tank, damp = parameters["tank"], parameters["damp"]

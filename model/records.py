@@ -63,7 +63,8 @@ def carrier_gain(parameters):
 
 
 # keying, the undamped carrier at the schmitt pins and the chain's noise, one
-# row a burst; the kernels put the tank envelope with its damping in between
+# row a burst; the kernels put the tank envelope with its damping in between.
+# the noise keeps its undamped density, which the amplifiers dominate
 def burst_stimulus(parameters, bits, amplitude_vpp, rng):
     peak = amplitude_vpp / 2 * carrier_gain(parameters)
     keyings, carriers = [], []
@@ -157,7 +158,8 @@ def speed(parameters, bursts, rng):
 
 def parameter_lines(parameters, source):
     corner = parameters["corner"]
-    schmitt, detector, damp, tank = parameters["schmitt"], parameters["detector"], parameters["damp"], parameters["tank"]
+    schmitt, detector = parameters["schmitt"], parameters["detector"]
+    damp, tank = parameters["damp"], parameters["tank"]
     stage1, stage2 = parameters["stage1"], parameters["stage2"]
     noise_rms, deviation = equations.integrated_noise(parameters["noise"], 20e3, 1e6), crossing_rate(parameters)[1]
     return [
@@ -172,7 +174,8 @@ def parameter_lines(parameters, source):
         f"detector: top {detector['top_v']:.3f} V, recharge {detector['recharge_v_per_s'] * 1e-6:.4f} V/us, "
         f"discharge {detector['discharge_v_per_s'] * 1e-6:.4f} V/us for {detector['pulse_s'] * 1e6:.3f} us, "
         f"assert below {detector['assert_v']:.3f} V, release above {detector['release_v']:.3f} V",
-        f"damping: threshold {damp['threshold_v'] * 1e3:.1f} mV at the schmitt pins, dwell {damp['dwell_s'] * 1e6:.2f} us",
+        f"damping: threshold {damp['threshold_v'] * 1e3:.1f} mV at the schmitt pins, "
+        f"dwell {damp['dwell_s'] * 1e6:.2f} us",
         *(f"damping step {step}: {damp[key] * 1e-3:.4g} kOhm across the tank, "
           f"k {equations.damping_ratio(tank, damp[key]):.3f}, "
           f"envelope time constant {equations.damped_envelope_tau(tank, damp[key]) * 1e6:.2f} us"
