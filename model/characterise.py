@@ -40,7 +40,10 @@ class BenchError(RuntimeError):
 # decks
 
 def deck_text(name, header, netlist, cells):
-    lines = (ROOT / "bench" / f"{name}.spice").read_text().splitlines()
+    try:
+        lines = (ROOT / "bench" / f"{name}.spice").read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read bench/{name}.spice: {error.strerror}") from None
     body = []
     for line in lines[1:]:
         match = CELL_INCLUDE.match(line.strip())

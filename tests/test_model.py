@@ -435,6 +435,11 @@ def test_record_rows_have_the_header_fields(tmp_path, monkeypatch, record, optio
     assert len(table[1]) == len(table[0])
 
 
+def test_missing_deck_fails():
+    with pytest.raises(characterise.BenchError, match="cannot read bench/absent.spice"):
+        characterise.deck_text("absent", "/run/header.spice", "/run/cells.spice", set())
+
+
 def test_characterise_refuses_to_run_outside_signoff(monkeypatch):
     for name in ("HEADER", "NETLIST", "DIR"):
         monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
