@@ -53,11 +53,9 @@ meas tran peak_v max diff from=$&before to=$&step1_at
 let threshold_mv = peak_v * 1e3
 let threshold_ratio = threshold_mv / vst_mv
 
-* dwell and step 2
+* dwell until step 2 may engage
 meas tran armed_at when v(xdut.armedb)=$&half fall=1
-meas tran step2_at when v(damp2)=$&half rise=1
 let dwell_us = (armed_at - step1_at) * 1e6
-let step2_us = (step2_at - step1_at) * 1e6
 
 * shunt with step 1 alone, and with both
 let probe1 = step1_at + 4e-6
@@ -79,6 +77,6 @@ meas tran after1 find v(damp1) at=515e-6
 meas tran after2 find v(damp2) at=515e-6
 let reset_steps = (after1 gt half) + (after2 gt half)
 
-print vst_mv threshold_mv threshold_ratio dwell_us step2_us shunt1_kohm shunt2_kohm open_mohm ratio1 ratio2 after_step1 after_step2 reset_steps
+print vst_mv threshold_mv threshold_ratio dwell_us shunt1_kohm shunt2_kohm open_mohm ratio1 ratio2 after_step1 after_step2 reset_steps
 .endc
 .end
