@@ -19,6 +19,9 @@ cdamp2 damp2 0 20f
 .ac dec 40 1k 10meg
 .control
 set num_threads=1
+* the operating point is the state 100 us after the supply comes up, because
+* the step latches hold either state at dc and only settle clears them
+optran 0 0 0 100n 100u 0
 save v(xdut.a2p) v(xdut.a2n)
 run
 let gain = mag(v(xdut.a2p) - v(xdut.a2n))

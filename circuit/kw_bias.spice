@@ -33,10 +33,11 @@ xndamp ib_damp nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29
 
 * settle timer, 0.1 uA from a fifth-strength finger takes 2.2 pF through the inverter threshold in 22 us
 * settle must outlast the stage-1 tail's start, which takes 10 us at 125 C and 1.62 V
+* the capacitor hangs from vdd, so settle is also asserted when the supply comes up with en already high
 xpset vset enp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnset vset nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcset1 vset vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcset2 vset vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcset1 vset vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcset2 vset vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * settle output, long first inverter limits crowbar current on the slow ramp
 xps1 setb vset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
