@@ -10,7 +10,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RECORD_CORNERS := tt slow_cold fast_hot hot_low
 MODEL_RUN := build/records/model
 
-.PHONY: all setup decode decode-range layout-png test pytest signoff clean model-parameters records datasheet-plots
+RANGE_TARGETS := $(foreach corner,$(RECORD_CORNERS),decode-range-$(corner))
+
+.PHONY: all setup decode decode-range $(RANGE_TARGETS) layout-png test pytest signoff clean model-parameters records datasheet-plots
 
 all: $(COSIM) $(LAYOUTS)
 
@@ -32,8 +34,11 @@ decode: $(COSIM) $(LAYOUTS)
 	$(SIGNOFF) sim signoff/kobwake.toml decode --corner $(CORNER)
 	grep -h "^delivered bits" build/signoff/kobwake.sim.decode/spec/decode/$(CORNER)/post.log
 
-decode-range: $(COSIM) $(LAYOUTS)
-	$(PYTHON) bench/decode_range.py --corner $(CORNER) --output doc/decode_range_$(CORNER).csv
+# every corner, two cores each: make -j 4 decode-range
+decode-range: $(RANGE_TARGETS)
+
+$(RANGE_TARGETS): decode-range-%: $(COSIM) $(LAYOUTS)
+	$(PYTHON) bench/decode_range.py --corner $* --output doc/decode_range_$*.csv
 
 # doc/CELL_layout.png from each drawn cell
 layout-png: $(LAYOUTS)

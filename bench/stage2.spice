@@ -1,7 +1,8 @@
-kobwake stage2, stage-2 gain at 125 kHz driven by stage 1 and loaded by the schmitt trigger
+kobwake stage2, stage-2 gain at 125 kHz driven by stage 1 and loaded by the schmitt trigger and the damping sense
 .include $ROOT/circuit/kw_bias.spice
 .include $ROOT/circuit/kw_amp1.spice
 .include $ROOT/circuit/kw_schmitt.spice
+.include $ROOT/circuit/kw_damp.spice
 .include $ROOT/bench/tank.spice
 .include $ROOT/bench/fixture.spice
 
@@ -18,11 +19,17 @@ cwip inp2 0 15f
 cwin inn2 0 15f
 xdut inp2 inn2 outp outn ib_amp2 settle vdd 0 kw_amp2
 xload outp outn lim ib_schmitt settle vdd 0 kw_schmitt
+xsense inp inn outp outn ib_damp settle damp1 damp2 vdd 0 kw_damp
 cwp outp 0 10f
 cwn outn 0 10f
+cd1 damp1 0 20f
+cd2 damp2 0 20f
 
 .control
 set num_threads=1
+* the operating point is the state 100 us after the supply comes up, because
+* the step latches hold either state at dc and only settle clears them
+optran 0 0 0 100n 100u 0
 
 * stack from vss: tail, pair, load drop
 op
