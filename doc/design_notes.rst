@@ -350,6 +350,65 @@ cached function for changes, and the cached kernel kept the old rule. Nothing
 is cached now. The kernel compiles in about 2.3 s at the start of each
 process, and the same change then fails the dwell test.
 
+PMOS comparator out of headroom
+-------------------------------
+
+The first step comparator in kw_damp was a PMOS pair on gate levels near
+0.6 V with an NMOS mirror. The kit's pfet_01v8 needs about 1.05 V of
+source-gate voltage at 0.5 uA in a 4/1 device, so the pair's source sat at
+1.63 V at tt and 1.8 V, and the tail kept 0.17 V (damp testbench at tt). At
+1.62 V it would have had none. The comparator is now an NMOS pair on a narrow
+long diode level near 0.7 V with a PMOS mirror, like the Schmitt trigger's
+input, and a PMOS second stage.
+
+Step latch set by a solver step
+-------------------------------
+
+At hot_low the damp testbench engaged step 1 at 176 mV, below the 400 mV
+threshold. With the latch and comparator nodes saved, the latch flipped in a
+single 100 ns time step next to an edge of the Schmitt trigger, while the
+comparator output and its buffer never left vss. With a 10 ns maximum step the
+same deck did not flip, so the fault is numerical, and it needs no decoder
+bridge (compare the wake latch note above). The latch is now set through a
+slow node: a current-starved inverter (0.42/8 devices) charges 0.45 pF, which
+no single step of 100 ns can carry past the next inverter's threshold. The
+threshold at hot_low is then 400 mV, as at fast_hot.
+
+Shunt read at the wrong pin level
+---------------------------------
+
+The damp testbench first held the pins at 0.9 V and read the step 1 shunt as
+98.9 kOhm at slow_cold against 18 kOhm at tt, because at 1.62 V and -40 C
+neither device of the switch conducts at 0.9 V. The pins really sit at stage
+1's input level, well below 0.9 V at slow_cold. The testbench now lets kw_amp1
+hold the pins and reads the shunt with 50 mV across them, which gives
+19.3 kOhm at slow_cold.
+
+Gain of 28 dB with both steps engaged
+-------------------------------------
+
+The first model run with kw_damp in the chain gave a two-stage gain of
+28.4 dB at tt against the model's 47.2 dB. The ac testbench's operating point
+had both step latches set, so the tank was damped ninefold. A latch holds
+either state at dc, and ngspice found the set state by direct iteration, gmin
+stepping, source stepping and a transient operating point alike, with
+nodesets ignored. Two changes fix it. The settle timer's capacitor in kw_bias
+now hangs from vdd, so that settle is asserted when the supply comes up with
+``en`` already high (a real hazard for the chip as well, since the steps would
+otherwise start in any state). The ac, noise and stage2 testbenches take their
+operating point from 100 us of power-up (``optran``), in which settle clears
+the latches. The ac testbench then gives 46.85 dB at tt.
+
+Dwell timer current
+-------------------
+
+The dwell timer's PMOS copy of the 0.5 uA bias diode did not scale with its
+width: 1.6/4 and 1/4 devices gave nearly the same dwell (22 and 23 us at tt),
+and a 1.5/8 device sources 50 nA, about twice its width ratio, since both
+copies sit in moderate inversion with narrow-width effects. The dwell was
+set by the capacitor instead, two 25 um MIM units, measured at 21 to 44 us
+over the corners (damp testbench).
+
 Known hazards
 -------------
 
