@@ -8,7 +8,9 @@ xptimer timer ib vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=8 nf=1 ad=0.435 as=0.43
 * threshold
 * the negative gate sits I R above the positive one, and I R across high_po is
 * ptat like the schmitt trigger's hysteresis, so the threshold tracks it
-xroff cmb cma vss sky130_fd_pr__res_high_po_0p35 l=560
+* 384 kohm sets 4.2 times the hysteresis at tt and 4.8 at hot_low, where
+* the chain saturates at 330 mV and a higher threshold would never be reached
+xroff cmb cma vss sky130_fd_pr__res_high_po_0p35 l=384
 * the narrow long diode puts cma near 0.8 V, so the tail keeps its headroom
 xncm cma cma vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=6 nf=1 ad=0.26 as=0.26 pd=2.38 ps=2.38
 
@@ -92,17 +94,17 @@ xno3 d2b q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd
 xpo4 damp2 d2b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xno4 damp2 d2b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* step 1 shunt, 18.4 kohm across the tank divides its q by 3
+* step 1 shunt, 30.7 kohm across the tank divides its q by 2.2
 * the switch sits between the two halves, so it carries only the pins'
 * common mode and a small part of their swing
-xr1p inp s1p vss sky130_fd_pr__res_high_po_1p41 l=37
-xr1n inn s1n vss sky130_fd_pr__res_high_po_1p41 l=37
+xr1p inp s1p vss sky130_fd_pr__res_high_po_1p41 l=65
+xr1n inn s1n vss sky130_fd_pr__res_high_po_1p41 l=65
 xn1 s1p damp1 s1n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.48 pd=22.9 ps=28.48
 xp1 s1p d1b s1n vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.48 pd=22.9 ps=28.48
 
-* step 2 shunt, 6.1 kohm more, 4.6 kohm in all divides q by 9
-xr2p inp s2p vss sky130_fd_pr__res_high_po_1p41 l=12.4
-xr2n inn s2n vss sky130_fd_pr__res_high_po_1p41 l=12.4
+* step 2 shunt, 13.2 kohm more, 9.2 kohm in all divides q by 5
+xr2p inp s2p vss sky130_fd_pr__res_high_po_1p41 l=26
+xr2n inn s2n vss sky130_fd_pr__res_high_po_1p41 l=26
 xn2 s2p damp2 s2n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.48 pd=22.9 ps=28.48
 xp2 s2p d2b s2n vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.48 pd=22.9 ps=28.48
 

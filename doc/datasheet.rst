@@ -16,7 +16,12 @@ off.
                +--------+     +--------+     +------------+     +-------------+
     inp ---||--| kw_amp1|-||--| kw_amp2|-||--| kw_schmitt |-----| kw_detector |--- wake ---> kw_manchester
     inn ---||--| 23 dB  |-||--| 24 dB  |-||--|  +-49 mV   | lim | 20 us/19 us |             clk, data, valid
-               +--------+     +--------+     +------------+     +-------------+
+     |         +--------+     +--------+  |  +------------+     +-------------+
+     |                                    | a2p, a2n
+     |         +--------------------------+--+
+     +---------| kw_damp: threshold 6 x VST,  |--- damp1, damp2
+  shunt across | 17.6 then 4.7 kOhm           |
+  inp and inn  +-----------------------------+
                    ^              ^               ^                    ^
                    +--------------+---------------+--------------------+---- kw_bias: iref, en -> currents, settle
 
@@ -38,6 +43,20 @@ of the Q 10 tank stays centred on the decoder's sampling window. A lone edge
 from noise removes about two fifths of the distance to the threshold and
 cannot assert ``wake``.
 
+Strong fields are handled by damping the tank. After the carrier stops, the
+Q 10 tank rings down with a time constant of 25.5 us and the limiter keeps
+toggling while the ring-down exceeds the hysteresis, so a strong burst
+stretches every carrier chip. kw_damp compares the carrier at the Schmitt
+trigger's pins with about six times its hysteresis and, on the first peak
+above that level, closes a switch that puts 17.6 kOhm across the tank (step 1).
+If the carrier is still above the level after a dwell of 34 us, a second
+switch brings the shunt to 4.7 kOhm (step 2). A shunt Rs divides both the
+tank's amplitude and its time constant by (Rt + Rs) / Rs, about 3 and 9 for
+the two steps, so the ring-down skew stays inside the decoder's window up to
+1 Vpp. The steps never release while ``en`` is high and are cleared by
+``settle``, and their state is the coarse field-strength code on ``damp1`` and
+``damp2``.
+
 The decoder synchronises ``wake`` in two flip-flops, starts a counter on each
 mid-bit transition and samples three quarters of a bit (188 clock cycles)
 later. The sample falls in the first chip of the next bit, so its inverse is
@@ -53,6 +72,13 @@ level, the Schmitt latch in a known state and the detector capacitor charged.
 ``settle`` falls 23.3 us after enable at tt, and the chain is then at
 its operating point. The first assertion of ``wake`` follows as soon as the
 carrier has built up in the tank and the detector has integrated it.
+
+A strong burst engages step 1 within one carrier period of crossing the
+threshold and step 2 one dwell later, both inside the first carrier chip of
+the burst. The steps stay engaged for the rest of the enable, and ``damp1``
+and ``damp2`` report the strongest field seen since enable. A much weaker
+burst in the same enable meets a damped tank and can be lost, so the host
+drops ``en`` between wake-up polls, which clears the steps.
 
 When ``en`` falls, the switch opens, the mirror gate line is pulled to vss and
 the ``iref`` pin is clamped to vdd, so the host's source stops with no current
@@ -92,6 +118,12 @@ Pins
    * - lim
      - out
      - limited carrier from the Schmitt trigger, for test
+   * - damp1, damp2
+     - out
+     - field-strength code, the damping steps engaged since enable: both low
+       below about 2.7 mVpp, ``damp1`` high above it and both high above
+       about 8.5 mVpp at tt (see Decodable input range); cleared while
+       ``settle`` is high
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V
