@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RECORD_CORNERS := tt slow_cold fast_hot hot_low
 MODEL_RUN := build/records/model
 
-.PHONY: all setup decode decode-range layout-png test pytest signoff clean model-parameters records datasheet-plots
+.PHONY: all setup decode decode-range mismatch-hot-low layout-png test pytest signoff clean model-parameters records datasheet-plots
 
 all: $(COSIM) $(LAYOUTS)
 
@@ -34,6 +34,10 @@ decode: $(COSIM) $(LAYOUTS)
 
 decode-range: $(COSIM) $(LAYOUTS)
 	$(PYTHON) bench/decode_range.py --corner $(CORNER) --output doc/decode_range_$(CORNER).csv
+
+# the 4-chip mismatch burst over 20 seeds at hot_low, outside CI (about 4 CPU minutes a seed)
+mismatch-hot-low: $(COSIM) $(LAYOUTS)
+	$(PYTHON) bench/mismatch_seeds.py --corner hot_low --samples 20 --output doc/mismatch_hot_low.csv
 
 # doc/CELL_layout.png from each drawn cell
 layout-png: $(LAYOUTS)
