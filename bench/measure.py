@@ -166,16 +166,24 @@ def measure_decode_half(record):
     ], delivered
 
 
-def measure_mismatch(record):
+# the quiet count and the swing need no strobe, so a seed that never decodes
+# can still be read for them
+def mismatch_analog(record):
     time, schm = record.data["time"], record.data["schm"]
     late = time >= 0.5e-3
     if not np.any(late):
         raise MeasureError("no samples after 0.5 ms")
+    quiet = count_crossings(time, record.data["v(wake)"], record.threshold, 0.0, 0.5e-3)
+    return quiet, float(np.max(np.abs(schm[late]))) * 1e3
+
+
+def measure_mismatch(record):
+    quiet, swing = mismatch_analog(record)
     delivered = record.bits()
     return [
-        ("quiet_transitions", count_crossings(time, record.data["v(wake)"], record.threshold, 0.0, 0.5e-3)),
+        ("quiet_transitions", quiet),
         ("bit_errors", edit_distance(delivered, record.expect)),
-        ("swing_mv", float(np.max(np.abs(schm[late]))) * 1e3),
+        ("swing_mv", swing),
     ], delivered
 
 

@@ -5,14 +5,33 @@ import subprocess
 import sys
 from pathlib import Path
 
+import measure
+import waveform
+
 CONFIG = "signoff/kobwake.toml"
 FIGURES = ("bit_errors", "quiet_transitions", "swing_mv")
 SEED = re.compile(r"^\.option seed=(\d+)", re.MULTILINE)
+VDD = re.compile(r"^\.param vdd=([0-9.eE+-]+)", re.MULTILINE)
+STOP = 1.1e-3
 
 
 def figure(text, name):
     found = re.search(rf"^{name} = ([-+0-9.eE]+)$", text, re.MULTILINE)
     return float(found.group(1)) if found else None
+
+
+# a seed that never strobes still has its quiet count and swing, read from
+# its record with the bench's own measurement
+def analog(folder, deck):
+    found = VDD.search(deck)
+    if not found:
+        return None
+    try:
+        data = waveform.read(folder / "mismatch.dat", measure.BENCHES["mismatch"].columns, STOP)
+        quiet, swing = measure.mismatch_analog(measure.Record(data, float(found.group(1)), None))
+    except (waveform.WaveformError, measure.MeasureError):
+        return None
+    return {"bit_errors": None, "quiet_transitions": quiet, "swing_mv": swing}
 
 
 def outcome(folder):
@@ -33,10 +52,9 @@ def outcome(folder):
         return seed, {}, "run gave no measurement"
     text = post.read_text()
     values = {name: figure(text, name) for name in FIGURES}
-    missing = [name for name, value in values.items() if value is None]
-    if missing:
+    if any(value is None for value in values.values()):
         last = text.strip().splitlines()[-1] if text.strip() else "measurement printed nothing"
-        return seed, values, f"no {' '.join(missing)}: {last}"
+        return seed, analog(folder, deck.read_text()) or values, "failed: " + last.removeprefix("measure: ")
     if values["bit_errors"] != 0:
         return seed, values, "bit errors"
     if values["quiet_transitions"] != 0:

@@ -1,10 +1,12 @@
+import numpy as np
+
 import mismatch_seeds
 
 
 def run_folder(tmp_path, seed=7, post=None, log=""):
     folder = tmp_path / "hot_low_sample_1"
     folder.mkdir()
-    (folder / "run.sp").write_text(f"* run at hot_low\n.option seed={seed} \n.temp 125\n")
+    (folder / "run.sp").write_text(f"* run at hot_low\n.option seed={seed} \n.temp 125\n.param vdd=1.62\n")
     (folder / "run.log").write_text(log)
     if post is not None:
         (folder / "post.log").write_text(post)
@@ -28,12 +30,30 @@ def test_false_wake_fails(tmp_path):
     assert mismatch_seeds.outcome(folder)[2] == "false wake"
 
 
-def test_missing_figure_fails(tmp_path):
-    folder = run_folder(tmp_path, post="quiet_transitions = 0\nmeasure: valid never strobes\n")
+def test_silent_seed_fails_without_record(tmp_path):
+    folder = run_folder(tmp_path, post="measure: valid never strobes\n")
     seed, values, status = mismatch_seeds.outcome(folder)
-    assert seed == 7
-    assert status.startswith("no bit_errors swing_mv")
-    assert values["bit_errors"] is None
+    assert (seed, status) == (7, "failed: valid never strobes")
+    assert values["bit_errors"] is None and values["swing_mv"] is None
+
+
+def test_silent_seed_keeps_its_swing(tmp_path):
+    folder = run_folder(tmp_path, post="measure: valid never strobes\n")
+    time = np.linspace(0, 1.1e-3, 1101)
+    swing = 0.03 * np.sin(2 * np.pi * 125e3 * time) * (time > 0.6e-3)
+    rows = [" time v(wake) v(data) v(valid) schm"]
+    rows += [f" {t:.9e} 0 0 0 {value:.9e}" for t, value in zip(time, swing)]
+    (folder / "mismatch.dat").write_text("\n".join(rows) + "\n")
+    seed, values, status = mismatch_seeds.outcome(folder)
+    assert status == "failed: valid never strobes"
+    assert values["bit_errors"] is None and values["quiet_transitions"] == 0
+    assert abs(values["swing_mv"] - 30) < 0.1
+
+
+def test_cut_record_leaves_swing_empty(tmp_path):
+    folder = run_folder(tmp_path, post="measure: valid never strobes\n")
+    (folder / "mismatch.dat").write_text(" time v(wake) v(data) v(valid) schm\n 0 0 0 0 0\n 5e-4 0 0 0 0\n")
+    assert mismatch_seeds.outcome(folder)[1]["swing_mv"] is None
 
 
 def test_voided_run_fails(tmp_path):
