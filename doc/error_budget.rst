@@ -15,7 +15,7 @@ simulated from their extracted layouts or from the schematic. The runs are
 ``signoff sim signoff/kobwake.toml BENCH`` at the four locked corners, with
 the three drawn blocks extracted wherever a layout exists, and kw_bias and
 kw_detector always on the schematic with estimated wire loads. Nothing here is
-from the model.
+from the model, except the bit-error edge compared under Overdrive.
 
 Terms
 -----
@@ -36,15 +36,16 @@ Terms
      - noise testbench
    * - Hysteresis VST for a 125 kHz sine, at the Schmitt pins
      - +-42 mV at tt, PTAT
-     - +-49.3, 46.0, 56.9, 57.3 mV extracted; 45.2, 41.0, 53.7, 53.3 mV
-       on the schematic
+     - +-49.0, 46.2, 57.0, 57.0 mV extracted on commit 15844ef; 45.2,
+       41.0, 53.7, 53.3 mV on the schematic
      - schmitt testbench
    * - Schmitt offset
      - 8 mV at 3 sigma
-     - 0.4 to 1.0 mV on the schematic and up to 1.6 mV extracted, without
-       mismatch; no mismatch run of the schmitt
-       testbench was made for this layout
-     - schmitt testbench
+     - sigma 3.29, 3.46, 3.34, 3.58 mV and mean 0.66, 0.65, 0.15, 0.34 mV
+       over 20 mismatch seeds, so abs(mean) + 3 sigma is 10.5, 11.0, 10.2,
+       11.1 mV, extracted on commit 15844ef; 1.1, 1.4, 0.8, 1.6 mV without
+       mismatch
+     - schmitt testbench, ``--samples 20``
    * - Gain spread
      - at least 44.5 dB on the schematic at the worst corner
      - 47.2, 45.5, 48.5, 45.3 dB extracted; 47.0, 45.5, 48.2, 46.0 dB on
@@ -56,13 +57,6 @@ Terms
        schematic
      - detector testbench
 
-The overdrive at 1 mVpp, r = A Vpk / VST with the dynamic hysteresis above,
-is 2.3 at tt, 2.0 at slow_cold, 2.3 at fast_hot and 1.6 at hot_low, above the
-1.3 that detection needs. The skew window caps r at 8.5, which puts the top of
-the decodable range near 3.7 mVpp at tt and fast_hot, 4.2 mVpp at slow_cold
-and 5.3 mVpp at hot_low. ``make decode-range`` records the measured range at
-each corner in ``doc/decode_range_CORNER.csv``.
-
 At slow_cold the detector's assert delay is 3.3 us shorter than its hold, and
 at the crossings with the low resistor corner at -40 C it is 14 us longer
 (28.6 us against 14.4 us at ss, ff 32.7 against 18.7 us), because the
@@ -70,11 +64,86 @@ one-shot's RC there is shortest and each packet smallest. The 16-chip burst
 still decodes without error at every crossing (decode testbench,
 ``bench/crossings.toml``), so the term stays as it is and is recorded here.
 
+Overdrive
+---------
+
+The offset enters r as abs(mean) + 3 sigma of the schmitt testbench over 20
+fixed seeds, run as ``signoff sim signoff/kobwake.toml schmitt --corner CORNER
+--samples 20 -j 2`` on commit 15844ef with kw_schmitt extracted (kw_bias and
+kw_detector on the schematic). VST is the same testbench without mismatch on
+that commit, and A is the two-stage gain of the release run on commit 523d5af
+(ac testbench, extracted, without mismatch), which the ac testbench repeats
+within 0.05 dB on commit 15844ef. Vpk is 0.5 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A
+     - VST
+     - abs(mean) + 3 sigma
+     - r, no offset
+     - r, 8 mV
+     - r, measured offset
+   * - tt
+     - 47.2 dB
+     - 49.0 mV
+     - 10.5 mV
+     - 2.34
+     - 2.01
+     - 1.92
+   * - slow_cold
+     - 45.5 dB
+     - 46.2 mV
+     - 11.0 mV
+     - 2.04
+     - 1.74
+     - 1.65
+   * - fast_hot
+     - 48.5 dB
+     - 57.0 mV
+     - 10.2 mV
+     - 2.33
+     - 2.05
+     - 1.98
+   * - hot_low
+     - 45.3 dB
+     - 57.0 mV
+     - 11.1 mV
+     - 1.62
+     - 1.42
+     - 1.35
+
+The measured 3-sigma offset (9.9 to 10.7 mV) is above the 8 mV design figure
+at every corner, so no CI row was added to hold the offset to it. Each pfet
+load unit of 2/0.75 has a threshold sigma of 4.8 mV in the kit's matching
+constants, against 1.2 mV for a 20/0.4 pair device, so the loads are expected
+to set most of the offset (an estimate, not separated by simulation).
+The seeds draw the same devices at every corner, and the offsets track seed by
+seed, so the four sigmas are not independent. With 20 seeds a sigma is known
+to within -21 and +37 percent (90 percent confidence), and at the upper end r
+at hot_low would be 1.28.
+
+At the nominal gain every corner keeps r above the 1.3 that detection needs
+with the measured offset, and hot_low keeps it with 4 percent to spare. There
+a 3-sigma seed needs 0.96 mVpp to reach r = 1.3. Scaled by the same threshold
+(68.1 against 57.0 mV), the lowest level that the model decodes without error
+at hot_low, 0.85 mVpp in ``doc/ber_hot_low.csv``, would move to about
+1.0 mVpp, so such a seed would have almost no noise margin at 1 mVpp. The
+model was not run with an offset. The gain itself spreads far more under
+mismatch at hot_low (see Mismatch at hot_low).
+
+The skew window caps r at 8.5, which puts the top of the decodable range near
+3.7 mVpp at tt and fast_hot, 4.2 mVpp at slow_cold and 5.3 mVpp at hot_low,
+without offset. ``make decode-range`` records the measured range at each
+corner in ``doc/decode_range_CORNER.csv``.
+
 Stack at hot_low
 ----------------
 
 The load drop is PTAT, so the supply is shortest against it at 125 C and
-1.62 V. Each stage keeps its tail and pair at 4.5 UT (0.154 V) or more there.
+1.62 V. Without mismatch each stage keeps its tail and pair at 4.5 UT
+(0.154 V) or more there.
 The figures are from an operating point in the stage1 and stage2 testbenches,
 extracted.
 
@@ -101,6 +170,55 @@ At tt the same stack is 0.132, 0.764 and 0.904 V for stage 1 and 0.130,
 0.733 and 0.937 V for stage 2. Stage 2's drawn tail, 22 separate fingers,
 carries about 4 percent more than the schematic's multi-finger device, which
 is why its drop at hot_low is the larger.
+
+Mismatch at hot_low
+-------------------
+
+The 4-chip mismatch burst at 1 mVpp was run once over the 20 seeds at hot_low,
+outside CI: ``make mismatch-hot-low``, which runs ``signoff sim
+signoff/kobwake.toml mismatch --corner hot_low --samples 20 -j 2`` on commit
+15844ef with kw_amp1, kw_amp2 and kw_schmitt extracted and writes
+``doc/mismatch_hot_low.csv``. Fifteen seeds deliver their bit without error
+and with no transition in the quiet half millisecond. Five seeds (2, 3, 6, 16
+and 17) never assert ``wake``, so the decoder never strobes.
+
+The Schmitt offset does not explain them. Their Schmitt input swing in the
+burst is 14.5 to 60.2 mV against 70.9 to 118.1 mV in the seeds that decode,
+and the ac testbench over the same seeds at hot_low (``signoff sim
+signoff/kobwake.toml ac --corner hot_low --samples 20 -j 2``, commit 15844ef,
+extracted) puts exactly those five below 43 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Two-stage gain over 20 seeds
+     - Seeds below 43 dB
+   * - tt
+     - 46.0 to 48.1 dB
+     - none
+   * - slow_cold
+     - 43.9 to 46.8 dB
+     - none
+   * - fast_hot
+     - 47.7 to 49.0 dB
+     - none
+   * - hot_low
+     - 28.6 to 46.3 dB
+     - 2, 3, 6, 16, 17 (28.6 to 40.8 dB)
+
+Stage 2 loses its headroom. The stage2 testbench was run over the same seeds
+at hot_low (``--samples 20``, commit 15844ef, extracted) from a copy that also
+prints the drop at the second output, which the project does not keep. The
+mean of the two load drops has a sigma of 44 mV, 3.4 percent of its 1.29 V,
+against 10 mV for their difference. An error common to both sides is one of
+the tail current, from the chain of mirrors that sets it, and not one of the
+pair. The nominal 0.167 V left to the pair is under 4 sigma of that spread,
+and in the worst seed the pair keeps 65 mV and stage 2 gives 6.2 dB. At the
+other corners the same seeds move the two-stage gain by at most 1.6 dB from
+its value without mismatch. The mismatch rows of the specification run at tt
+alone and the gain row without mismatch, so no row fails, and the stage-2
+stack at hot_low is not fixed yet.
 
 Wake time
 ---------
