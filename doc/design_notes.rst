@@ -339,6 +339,34 @@ cells breaks the npc.2 spacing rule. The flow now pads the tie cell by one
 site on each side whenever the placement is legalised (``flow/padding.tcl``,
 before detailed placement, clock tree synthesis and global routing).
 
+Schmitt offset above its budget
+-------------------------------
+
+Over 20 mismatch seeds the extracted kw_schmitt has an offset sigma of 3.29 mV
+at tt and 3.58 mV at hot_low, so its 3 sigma (9.9 to 10.7 mV over the four
+corners) is above the 8 mV of the budget (schmitt testbench, ``--samples 20``,
+commit 15844ef). By the kit's matching constants each 2/0.75 load unit has
+4.8 mV of threshold sigma against 1.2 mV for a pair device, so the small load
+units chosen for latch speed are the likely cause. The circuit was left as it
+is, because r still exceeds 1.3 at every corner with the measured offset
+(1.35 at hot_low). The error budget carries the measured figure.
+
+Stage 2 out of headroom under mismatch at hot_low
+-------------------------------------------------
+
+The 4-chip mismatch burst over 20 seeds at hot_low failed in five seeds, whose
+``wake`` never asserted (``make mismatch-hot-low``, commit 15844ef, drawn
+blocks extracted). In the ac testbench over the same seeds their two-stage
+gain is 28.6 to 40.8 dB. The mirror chain that sets the stage-2 tail spreads
+its current by 3.4 percent (one sigma), which moves both load drops together
+by 44 mV, and the pair keeps only 0.167 V there without mismatch, so in the
+worst seed it kept 65 mV and left saturation. The mismatch rows run at tt
+alone, where the pair keeps 0.73 V, and the gain row is judged without
+mismatch, so no row showed it. No fix is made yet. The stage-2 stack at
+hot_low needs about 0.13 V more for the pair, or a tail current that
+mismatches less, and the burst at hot_low must then be run over the seeds
+again.
+
 Known hazards
 -------------
 
