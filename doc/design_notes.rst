@@ -362,9 +362,9 @@ its current by 3.4 percent (one sigma), which moves both load drops together
 by 44 mV, and the pair keeps only 0.167 V there without mismatch, so in the
 worst seed it kept 65 mV and left saturation. The mismatch rows run at tt
 alone, where the pair keeps 0.73 V, and the gain row is judged without
-mismatch, so no row showed it. No fix is made yet. The stage-2 stack at
-hot_low needs about 0.13 V more for the pair, or a tail current that
-mismatches less, and the burst at hot_low must then be run over the seeds
+mismatch, so no row showed it. No fix is made yet. To keep 4.5 UT at 3 sigma
+of the drop the pair needs about 0.12 V more at hot_low, or the tail current
+must mismatch less, and the burst at hot_low must then be run over the seeds
 again.
 
 Known hazards
