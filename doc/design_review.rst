@@ -200,3 +200,35 @@ testbenches and of further runs at tt, slow_cold, fast_hot and at 125 C on
      - Cause found (a rejected analog step after Icarus had advanced by more
        than its 1 ps precision); the decoder now runs at 1 ns precision.
      - decode, decode_half, mismatch, ``make decode-range``
+
+Review of the finished specification
+------------------------------------
+
+The released receiver was reviewed on its netlists, testbenches, layouts,
+model and documents, and parts of it were run again on the extracted blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M2
+     - The error budget held only the design figure for the Schmitt offset
+       (8 mV at 3 sigma), and r left abs(Vos) out. At hot_low r at 1 mVpp
+       is 1.61 without offset and 1.41 with 8 mV, close to the model's
+       error-free edge (0.85 mVpp there), and the mismatch rows ran at tt
+       alone, where r is 2.3.
+     - serious
+     - The offset over 20 seeds enters r at every corner. Its 3 sigma is
+       9.9 to 10.7 mV, above the design figure, so no CI row holds it, and
+       r at hot_low is 1.35. The burst over 20 seeds at hot_low failed in
+       five seeds through stage 2's headroom under mismatch, which is open
+       (see the error budget, Mismatch at hot_low).
+     - schmitt with ``--samples 20`` at every corner; ``make
+       mismatch-hot-low`` outside CI (``doc/mismatch_hot_low.csv``); ac
+       and stage2 with ``--samples 20`` at hot_low; all on commit 15844ef,
+       extracted
