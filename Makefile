@@ -12,7 +12,7 @@ MODEL_RUN := build/records/model
 
 RANGE_TARGETS := $(foreach corner,$(RECORD_CORNERS),decode-range-$(corner))
 
-.PHONY: all setup decode decode-range $(RANGE_TARGETS) layout-png test pytest signoff clean model-parameters records datasheet-plots
+.PHONY: all setup decode decode-range $(RANGE_TARGETS) mismatch-hot-low layout-png test pytest signoff clean model-parameters records datasheet-plots
 
 all: $(COSIM) $(LAYOUTS)
 
@@ -39,6 +39,10 @@ decode-range: $(RANGE_TARGETS)
 
 $(RANGE_TARGETS): decode-range-%: $(COSIM) $(LAYOUTS)
 	$(PYTHON) bench/decode_range.py --corner $* --output doc/decode_range_$*.csv
+
+# the 4-chip mismatch burst over 20 seeds at hot_low, outside CI (about 4 CPU minutes a seed)
+mismatch-hot-low: $(COSIM) $(LAYOUTS)
+	$(PYTHON) bench/mismatch_seeds.py --corner hot_low --samples 20 --output doc/mismatch_hot_low.csv
 
 # doc/CELL_layout.png from each drawn cell
 layout-png: $(LAYOUTS)
