@@ -399,6 +399,19 @@ otherwise start in any state). The ac, noise and stage2 testbenches take their
 operating point from 100 us of power-up (``optran``), in which settle clears
 the latches. The ac testbench then gives 46.85 dB at tt.
 
+Step threshold above the chain's saturation
+-------------------------------------------
+
+The first steps engaged at six times the hysteresis and divided the tank by 3
+and 9. At hot_low the 10 mVpp burst gave 3 bit errors with no step engaged
+(decode_mid testbench, 16 chips). With the nodes saved the carrier at the
+Schmitt trigger's pins stopped at 330 mV, because stage 1's outputs there
+have only 0.4 V above them and stage 2's 0.34 V below, while the threshold had
+grown to 400 mV with temperature. The threshold is now 4.2 times the
+hysteresis at tt (4.8 at hot_low, 274 mV), and the steps divide by 2.2 and 5,
+so that each still leaves r at 1.6 or more at slow_cold, where the threshold
+is lowest against the hysteresis.
+
 Dwell timer current
 -------------------
 

@@ -133,10 +133,132 @@ at hot_low, 0.85 mVpp in ``doc/ber_hot_low.csv``, would move to about
 model was not run with an offset. The gain itself spreads far more under
 mismatch at hot_low (see Mismatch at hot_low).
 
-The skew window caps r at 8.5, which puts the top of the decodable range near
-3.7 mVpp at tt and fast_hot, 4.2 mVpp at slow_cold and 5.3 mVpp at hot_low,
-without offset. ``make decode-range`` records the measured range at each
-corner in ``doc/decode_range_CORNER.csv``.
+Without damping the skew window caps r at 8.5, which would put the top of the
+decodable range near 3.7 mVpp at tt and fast_hot, 4.2 mVpp at slow_cold and
+5.3 mVpp at hot_low, without offset. kw_damp extends it to 1 Vpp (Wide
+range).
+
+Wide range
+----------
+
+After the carrier stops, the tank rings down with tau = 2 R C and the limiter
+keeps toggling for tau ln(r), so the skew of ``wake`` is tau ln(r - 1) plus at
+most 5 us of hold against assert delay and half a carrier period. It must stay
+inside the decoder's 59.5 us. With tau = 25.5 us that caps r near 8.5, which
+is 4 to 7 mVpp. kw_damp puts a shunt Rs across the tank, which divides both the
+amplitude and tau by k = (Rt + Rs) / Rs, Rt being the tank's 36.9 kOhm. A step
+engages when the carrier at the Schmitt trigger's pins exceeds m times the
+hysteresis, so just after it engages r is m / k, and the step is useful only
+if m / k stays well above the 1.3 that detection needs. Step 2 uses the same
+comparator and must wait until the envelope has settled after step 1, or a
+carrier whose damped level lies just under the threshold would engage it on
+the way down. The dwell covers that settling (tau / k1 ln((k1 x - x) / (1 - x))
+for a carrier at x times the threshold) down to the x at which step 2 would
+still leave r at 1.5.
+
+The chain saturates first at hot_low, where stage 1's outputs sit 0.4 V below
+vdd and stage 2's 0.34 V above vss. There the carrier at the Schmitt trigger's
+pins stops at about 330 mV (decode_mid testbench at 10 mVpp with the nodes
+saved), 5.8 times the hysteresis, so the threshold must lie below it. The
+threshold is I R across high_po, PTAT, while the hysteresis grows only 24
+percent from -40 C to 125 C, so m is smallest at slow_cold. m = 4.2 at tt
+(3.6 at slow_cold, 4.8 at hot_low) with k of 2.2 and 5 at tt keeps m / k at
+1.6 or more everywhere.
+
+The figures below are from the damp testbench (``signoff sim
+signoff/kobwake.toml damp --corner CORNER`` on commit b622d3c, kw_damp and
+kw_bias on the schematic, kw_amp1 and kw_schmitt extracted)
+and A from the ac testbench on commit 070760f (kw_amp1, kw_amp2 and
+kw_schmitt extracted, kw_damp on the schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A
+     - VST
+     - m
+     - Shunt, step 1 and both
+     - k1, k
+     - Dwell
+     - r left by step 1, step 2
+   * - tt
+     - 46.85 dB
+     - 49.6 mV
+     - 4.17
+     - 30.4, 8.92 kOhm
+     - 2.22, 5.14
+     - 33.9 us
+     - 1.88, 1.80
+   * - slow_cold
+     - 45.32 dB
+     - 46.0 mV
+     - 3.57
+     - 33.3, 9.77 kOhm
+     - 2.11, 4.78
+     - 43.5 us
+     - 1.69, 1.58
+   * - fast_hot
+     - 48.14 dB
+     - 56.3 mV
+     - 4.85
+     - 27.7, 8.15 kOhm
+     - 2.33, 5.53
+     - 25.7 us
+     - 2.08, 2.05
+   * - hot_low
+     - 44.77 dB
+     - 56.9 mV
+     - 4.80
+     - 27.7, 8.16 kOhm
+     - 2.33, 5.52
+     - 21.4 us
+     - 2.06, 2.03
+
+With r1 = A x 0.5 mV / VST the undamped overdrive at 1 mVpp, each step covers
+the amplitudes and skews below. The skew is the bound tau_k ln(r - 1) + 9 us
+at the top of each range, against the decoder's 59.5 us, and r is the linear
+overdrive, which sets the ring-down even where the chain saturates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - r1
+     - No step: up to, skew
+     - Step 1: up to, tau, skew
+     - Step 2: to 1 Vpp, tau, r, skew
+   * - tt
+     - 2.22
+     - 1.88 mVpp, 38.4 us
+     - 4.17 mVpp, 11.5 us, 22.3 us
+     - 4.96 us, 432, 39.1 us
+   * - slow_cold
+     - 2.01
+     - 1.78 mVpp, 33.0 us
+     - 3.75 mVpp, 12.1 us, 20.4 us
+     - 5.33 us, 420, 41.2 us
+   * - fast_hot
+     - 2.27
+     - 2.14 mVpp, 43.3 us
+     - 4.99 mVpp, 10.9 us, 23.7 us
+     - 4.61 us, 410, 36.7 us
+   * - hot_low
+     - 1.52
+     - 3.16 mVpp, 43.0 us
+     - 7.36 mVpp, 10.9 us, 23.6 us
+     - 4.61 us, 276, 34.9 us
+
+The largest skew in the whole range is 43 us, at the top of the undamped
+range at fast_hot and hot_low, and 1 Vpp leaves 18 us or more. The low edge of
+the range is unchanged (r = 1.3 at 0.57 to 0.85 mVpp without offset). The
+measured ranges are in ``doc/decode_range_CORNER.csv`` (``make
+decode-range``).
+
+Below the threshold the sense comparator loads stage 2's outputs through one
+30 um MIM unit a side. It costs 0.35 dB of gain and 8 percent of bandwidth at
+tt (ac testbench, 46.85 dB and 990 kHz against 47.2 dB and 1072 kHz before),
+and the noise is unchanged at 17.7 uVrms.
 
 Stack at hot_low
 ----------------
