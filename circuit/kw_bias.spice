@@ -31,6 +31,15 @@ xnschm ib_schmitt nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0
 xndet ib_det nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xndamp ib_damp nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* block gate lines pulled to vdd in power-down, so that no block's mirror
+* conducts while its line drifts
+* l=1 holds the off leakage near 0.1 pA at fast_hot, against 0.7 uA sinks
+xpoff1 ib_amp1 enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpoff2 ib_amp2 enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpoffs ib_schmitt enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpoffd ib_det enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpoffm ib_damp enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * settle timer, 0.1 uA from a fifth-strength finger takes 2.2 pF through the inverter threshold in 22 us
 * settle must outlast the stage-1 tail's start, which takes 10 us at 125 C and 1.62 V
 xpset vset enp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
