@@ -14,7 +14,7 @@ xtank tank inn kw_tank
 vsig inp tank dc 0 ac 1
 
 xdut inp inn outp outn ib_amp1 settle vdd 0 kw_amp1
-xload outp outn loadp loadn ib_amp2 settle vdd 0 kw_amp2
+xload outp outn loadp loadn ib_amp2 settle off vdd 0 kw_amp2
 cwp outp 0 15f
 cwn outn 0 15f
 

@@ -224,6 +224,14 @@ horizontal m2 56.145 57.0 35.0 0.4
 via2 57.0 35.0
 pin vss m2 -50.0 33.0
 
+# power-down switch on the tail gate line, inside the ring beside the diode
+device noff sky130_fd_pr__nfet_01v8 61 35.0 w 0.42 l 1 nf 1 guard 0
+set yoff [switchfet n 61 35.0 0.42 1]
+horizontal m2 57.0 60.25 35.0 0.4
+horizontal m1 62.0 64.0 35.0 0.42
+vertical m2 61 $yoff 39.0 0.32
+pin off m2 61 39.0
+
 # input pair, two finger units in ABBA ABBA order
 set ypair 42.0
 device pair sky130_fd_pr__nfet_01v8 0 $ypair w 5 l 1 nf 18 guard 0
@@ -253,7 +261,7 @@ via3 13.0 $ygn
 via2 12.3 $ygn
 horizontal m3 12.3 13.0 $ygn 0.5
 
-ring p -56.5 30.5 58.5 46.4
+ring p -56.5 30.5 64.0 46.4
 
 # loads, ABBA between dummies, two segments each
 set loadlength 89.5
@@ -304,7 +312,7 @@ horizontal m1 2.815 21.26 $yreplica 0.3
 
 # vss ties between rings
 horizontal m1 -66.89 -56.5 38.0 0.3
-horizontal m1 58.5 66.89 38.0 0.3
+horizontal m1 64.0 66.89 38.0 0.3
 
 # pmos mirror, pd and ptm in the middle
 set ypmos 152.0
