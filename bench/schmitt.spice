@@ -17,7 +17,7 @@ bsn mid srcn v = {amplitude / 2} * sin(2 * pi * 125e3 * (time - 40u)) * (time > 
 xrp srcp inp 0 sky130_fd_pr__res_high_po_0p35 l=179
 xrn srcn inn 0 sky130_fd_pr__res_high_po_0p35 l=179
 
-xdut inp inn lim ib_schmitt settle vdd 0 kw_schmitt
+xdut inp inn lim ib_schmitt settle off vdd 0 kw_schmitt
 xload lim wake ib_det settle vdd 0 kw_detector
 cwp inp 0 10f
 cwn inn 0 10f

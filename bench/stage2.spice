@@ -17,7 +17,7 @@ xdriver inp inn inp2 inn2 ib_amp1 settle vdd 0 kw_amp1
 cwip inp2 0 15f
 cwin inn2 0 15f
 xdut inp2 inn2 outp outn ib_amp2 settle off vdd 0 kw_amp2
-xload outp outn lim ib_schmitt settle vdd 0 kw_schmitt
+xload outp outn lim ib_schmitt settle off vdd 0 kw_schmitt
 cwp outp 0 10f
 cwn outn 0 10f
 

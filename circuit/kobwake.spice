@@ -3,7 +3,7 @@
 xbias iref en ib_amp1 ib_amp2 ib_schmitt ib_det ib_damp settle off vdd vss kw_bias
 xamp1 inp inn a1p a1n ib_amp1 settle vdd vss kw_amp1
 xamp2 a1p a1n a2p a2n ib_amp2 settle off vdd vss kw_amp2
-xschmitt a2p a2n lim ib_schmitt settle vdd vss kw_schmitt
+xschmitt a2p a2n lim ib_schmitt settle off vdd vss kw_schmitt
 xdetector lim wake ib_det settle vdd vss kw_detector
 
 * wire loads, settle and the bias lines run the length of the chain

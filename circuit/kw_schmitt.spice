@@ -1,4 +1,4 @@
-.subckt kw_schmitt inp inn out ib settle vdd vss
+.subckt kw_schmitt inp inn out ib settle off vdd vss
 
 * input coupling, two 30 um units a side with the top plate on the gate
 * 3.6 pF and 3.2 Mohm give a 14 kHz high-pass. A wider cap with a shorter resistor keeps the
@@ -31,6 +31,9 @@ xncm3 cm cm vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=6 ad=0.26 as=0.26 pd=2.38 ps
 xnt1 tail cm vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=6 ad=0.26 as=0.26 pd=2.38 ps=2.38
 xnt2 tail cm vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=6 ad=0.26 as=0.26 pd=2.38 ps=2.38
 xnt3 tail cm vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=6 ad=0.26 as=0.26 pd=2.38 ps=2.38
+
+* gate level pulled to vss at power-down, since settle cannot stop the tail
+xnoff cm off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * input pair
 xnp dp gp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, trip near n UT ln 3

@@ -376,6 +376,15 @@ hwire m3 -23.0 -24.0 $res_end 0.4
 vwire m3 $res_end -23.0 [expr {$bottom - 3.0}] 0.4
 stack $res_end [expr {$bottom - 3.0}] 1 3
 
+# power-down switch on cm, in the free corner of the ring
+mos xoff nfet -28.0 2.0 0.42 1 1
+stack [column -28.0 1 1 1] 2.0 1 3
+hwire m3 2.0 [column -28.0 1 1 1] -24.0 0.4
+hwire m1 2.0 -34.2 [column -28.0 1 1 0] 0.26
+rect m1 -28.18 2.37 -27.82 2.9
+stack -28.0 2.75 1 2
+vwire m2 -28.0 2.75 5.0
+
 # guard rings and wells
 ring psd psc -34.2 -9.0 34.2 8.3
 rect m1 34.2 -0.15 35.6 0.15
@@ -389,6 +398,7 @@ foreach {name x y layer} {
     out 19.5 -10.0 metal2
     ib -20.0 -17.68 metal1
     settle 10.0 7.0 metal2
+    off -28.0 5.0 metal2
     vdd -33.2 -16.0 metal1
     vss -34.2 0 metal1
 } {
