@@ -213,13 +213,15 @@ def measure_ac(record):
     return [("gain_db", gain_db), ("f3db_khz", 10**corner / 1e3)], None
 
 
-# en falls at 300 us after 300 us of activity with carrier, and the off
-# current is judged 900 to 1000 us later, where it has settled
+# en falls at 300 us after 300 us of activity with carrier. The off current
+# is judged from 20 us after the fall, once the chain's nodes have reached
+# their power-down levels, and the later windows show whether anything still
+# decays.
 POWER_ACTIVE = (200e-6, 300e-6)
 POWER_OFF = {
-    "off_early_na": (350e-6, 400e-6),
+    "off_na": (320e-6, 400e-6),
     "off_middle_na": (600e-6, 700e-6),
-    "off_na": (1200e-6, 1300e-6),
+    "off_late_na": (1200e-6, 1300e-6),
 }
 
 

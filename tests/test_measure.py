@@ -422,10 +422,14 @@ def test_ac_sweep_without_corner(tmp_path):
 
 # supply current
 
-def power_columns(stop):
+# each level holds over one window and the steps fall between windows, so a
+# window read in the wrong place picks up a neighbouring level
+def power_columns(stop, levels=(200e-9, 60e-9, 20e-9)):
     time = grid(stop, 1e-6)
-    steps = [(0, -40e-6), (300e-6, -40e-6), (301e-6, -200e-9), (500e-6, -200e-9), (501e-6, -60e-9),
-             (1000e-6, -60e-9), (1001e-6, -20e-9), (stop, -20e-9)]
+    early, middle, late = levels
+    steps = [(0, -40e-6), (300e-6, -40e-6), (301e-6, -5e-6), (319e-6, -5e-6), (320e-6, -early),
+             (400e-6, -early), (401e-6, -1e-6), (599e-6, -1e-6), (600e-6, -middle), (700e-6, -middle),
+             (701e-6, -0.5e-6), (1199e-6, -0.5e-6), (1200e-6, -late), (stop, -late)]
     return {"time": time, "i(vdd)": pwl(time, steps)}
 
 
@@ -433,9 +437,19 @@ def test_power_windows(tmp_path):
     write_record(tmp_path / "power.dat", power_columns(1300e-6))
     values = figures(measure_lines("power", tmp_path))
     assert values["active_uw"] == pytest.approx(40e-6 * VDD * 1e6, rel=1e-6)
-    assert values["off_early_na"] == pytest.approx(200, rel=1e-6)
+    assert values["off_na"] == pytest.approx(200, rel=1e-6)
     assert values["off_middle_na"] == pytest.approx(60, rel=1e-6)
+    assert values["off_late_na"] == pytest.approx(20, rel=1e-6)
+
+
+# a current that grows after power-down must still be judged in the first
+# window, not at its largest
+def test_power_windows_rising(tmp_path):
+    write_record(tmp_path / "power.dat", power_columns(1300e-6, levels=(20e-9, 60e-9, 200e-9)))
+    values = figures(measure_lines("power", tmp_path))
     assert values["off_na"] == pytest.approx(20, rel=1e-6)
+    assert values["off_middle_na"] == pytest.approx(60, rel=1e-6)
+    assert values["off_late_na"] == pytest.approx(200, rel=1e-6)
 
 
 def test_power_record_short_of_window(tmp_path):
@@ -475,7 +489,7 @@ def test_script_uses_environment(tmp_path):
     write_record(tmp_path / "power.dat", power_columns(1300e-6))
     result = run_script("power", environment={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"})
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout.splitlines())["off_na"] == pytest.approx(20, rel=1e-6)
+    assert figures(result.stdout.splitlines())["off_na"] == pytest.approx(200, rel=1e-6)
 
 
 def test_script_option_beats_environment(tmp_path):
