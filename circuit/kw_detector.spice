@@ -20,8 +20,11 @@ xnd3 dis nb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8.5 ad=0.73 as=0.73 pd=5.58 
 xnd4 dis nb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xnd5 dis nb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
-* hold capacitor
-xch hold vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, hold near 19 us at tt
+* hold capacitor, 2 pF for a hold near 19 us at tt
+* two 22.23 um units, since the generator draws at most 30 um, give the
+* capacitance of one 31.5 um plate at tt and within 0.3 percent at the cap corners
+xch1 hold vss sky130_fd_pr__cap_mim_m3_1 w=22.23 l=22.23
+xch2 hold vss sky130_fd_pr__cap_mim_m3_1 w=22.23 l=22.23
 xpsh hold settleb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * input buffer
