@@ -21,6 +21,8 @@ xrlb outp vss vss sky130_fd_pr__res_high_po_0p35 l=179
 xrrt vdd srep vss sky130_fd_pr__res_high_po_0p35 l=260
 xprp vcm vcm srep vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpro nsink ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* nsink is left undriven in power-down. Pulling it to vss saves nothing,
+* because xprp then charges vcm instead, about 1 nA at tt in the first 100 us
 xnrd nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnrs vcm nsink vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -13,7 +13,8 @@ xpro4 vcm ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16
 xntd ntd ntd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xntail src ntd vss vss sky130_fd_pr__nfet_01v8 w=88 l=4 nf=22 ad=12.76 as=13.34 pd=97.08 ps=101.5
 
-* tail gate line pulled to vss at power-down, since settle cannot stop the tail
+* tail gate line pulled to vss in power-down, which settle cannot do because
+* the tail must run during settle
 xnoff ntd off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input pair, nmos for 35 percent more gm/id than the pfet

@@ -32,7 +32,8 @@ xnt1 tail cm vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=6 ad=0.26 as=0.26 pd=2.38 p
 xnt2 tail cm vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=6 ad=0.26 as=0.26 pd=2.38 ps=2.38
 xnt3 tail cm vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=6 ad=0.26 as=0.26 pd=2.38 ps=2.38
 
-* gate level pulled to vss at power-down, since settle cannot stop the tail
+* gate level pulled to vss in power-down, which settle cannot do because the
+* tail must run during settle
 xnoff cm off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * input pair
