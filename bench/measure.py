@@ -93,11 +93,11 @@ def window_mean(time, values, start, end):
             f"record from {time[0]:g} to {time[-1]:g} s does not cover the window {start:g} to {end:g} s"
         )
     end = min(end, time[-1])
-    inside = (time > start) & (time < end)
-    points = np.concatenate(([start], time[inside], [end]))
-    samples = np.interp(points, time, values)
-    area = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points))
-    return float(area / (end - start))
+    # the running integral is interpolated at the edges, not the samples, because
+    # trapezoidal ringing flips a supply current's sign from one time point to
+    # the next, and only whole steps between time points average it out
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))))
+    return float((np.interp(end, time, area) - np.interp(start, time, area)) / (end - start))
 
 
 def interpolate(x, y, point):

@@ -177,6 +177,14 @@ def test_window_mean_of_ramp():
     assert measure.window_mean(time, time, 0.25, 0.75) == pytest.approx(0.5)
 
 
+# trapezoidal ringing: the current alternates about its mean from one time
+# point to the next, and the window edges fall between points
+def test_window_mean_through_ringing():
+    time = np.arange(0, 1001) * 0.1e-6 + 0.033e-6
+    values = 200e-9 + 10e-6 * (-1.0) ** np.arange(time.size)
+    assert measure.window_mean(time, values, 20e-6, 70.05e-6) == pytest.approx(200e-9, rel=1e-6)
+
+
 def test_window_not_covered():
     time = np.linspace(40e-6, 600e-6, 100)
     with pytest.raises(MeasureError, match="cover"):
