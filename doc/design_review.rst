@@ -200,3 +200,42 @@ testbenches and of further runs at tt, slow_cold, fast_hot and at 125 C on
      - Cause found (a rejected analog step after Icarus had advanced by more
        than its 1 ps precision); the decoder now runs at 1 ns precision.
      - decode, decode_half, mismatch, ``make decode-range``
+
+Review of the finished specification
+------------------------------------
+
+The released receiver was checked again on its netlists, testbenches, layouts
+and documents, with further runs on the extracted blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - When ``en`` falls kw_bias stops its sinks and clamps ``iref``, but
+       nothing drives the blocks' pmos gate lines ``ib``, nor ``ntd`` in
+       kw_amp2 and ``cm`` in kw_schmitt, so the mirrors conduct while the
+       lines drift. At tt the supply drew 59 nA 50 to 100 us after ``en``
+       fell, 9.3 nA at 300 to 400 us and 3.4 nA at 900 to 1000 us, a 1/t
+       decay above 50 nA for about the first 90 us of every power-down. The
+       power testbench judged only the last window.
+     - serious
+     - kw_bias pulls every block's ``ib`` line to vdd while ``en`` is low,
+       and kw_amp2 and kw_schmitt pull ``ntd`` and ``cm`` to vss from a new
+       ``off`` port. ``off_na`` is judged 20 to 100 us after ``en`` falls,
+       with the windows 300 to 400 us and 900 to 1000 us after it printed
+       beside it.
+     - power at tt and fast_hot (off_current, off_current_hot, every
+       window), wake at every corner
+   * - M4
+     - The detector's hold capacitor was one 31.5 um MIM plate, beyond the
+       30 um that the kit's generator draws, so a drawn detector could not
+       match its schematic.
+     - minor, latent
+     - Two repeated 22.23 um units with the capacitance of the old plate.
+     - detector at every corner; lvs of kw_detector once it is drawn
