@@ -53,7 +53,8 @@ Terms
    * - Detector timing
      - hold 20 us, 13 to 29 us, assert within 5 us of hold
      - assert 20.5, 20.6, 16.4, 12.9 us; hold 18.9, 23.9, 15.6, 11.9 us,
-       schematic
+       schematic, with the hold capacitor as two 22.23 um units (commit
+       66884f5)
      - detector testbench
 
 The overdrive at 1 mVpp, r = A Vpk / VST with the dynamic hysteresis above,
@@ -113,12 +114,22 @@ Wake time
      - Measured, wake testbench, later of two carrier phases, extracted
    * - First assertion with carrier from enable
      - 64 us worst against 100
-     - 48.1 us at tt, 66.0 us at slow_cold, 45.8 us at fast_hot, 50.2 us at
+     - 50.2 us at tt, 64.4 us at slow_cold, 38.0 us at fast_hot, 53.9 us at
        hot_low
 
+The wake figures are from ``signoff sim signoff/kobwake.toml wake -j 2`` on
+commit 66884f5. The first assertion depends on the carrier's phase when
+``settle`` falls, and it moves by several microseconds with small changes
+elsewhere in the chain. The two-unit hold capacitor, which moved the hold by
+0.05 us at most, moved the hot_low figure from 59.7 to 53.9 us and the
+fast_hot figure from 45.8 to 38.0 us (commit 97f65ef against 66884f5). Over
+eight carrier phases at hot_low the latest assertion was 63.0 us (see the
+design notes).
+
 The settle timer in kw_bias ends 23.3 us after enable at tt, 33.7 us at
-slow_cold, 17.6 us at fast_hot and 13.9 us at hot_low, and each block's bias
-current is 501, 349, 723 and 717 nA (bias testbench, schematic).
+slow_cold, 17.6 us at fast_hot and 14.0 us at hot_low, and each block's bias
+current is 498, 347, 723 and 719 nA (``signoff sim signoff/kobwake.toml
+bias`` on commit 66884f5, schematic).
 
 Supply
 ------
@@ -131,14 +142,57 @@ Supply
      - Measured, power testbench, drawn blocks extracted
    * - Active power at 1.8 V, IREF included
      - 41 uW against 90
-     - 61.0 uW at tt
-   * - Powered-down current, 900 to 1000 us after ``en`` falls
+     - 63.2 uW at tt
+   * - Powered-down current, 20 to 100 us after ``en`` falls
      - 20 nA at tt against 50, 1 uA at fast_hot as a stretch
-     - 3.4 nA at tt, 11.3 nA at fast_hot
+     - 1.72 nA at tt, 8.03 nA at fast_hot
 
-After 300 us of activity with carrier the off current decays as the nodes
-discharge: at tt it is 59 nA from 50 to 100 us after ``en`` falls, 9.3 nA from
-300 to 400 us and 3.4 nA from 900 to 1000 us. The active power is above the
-plan's 41 uW because stage 2 runs 10 uA with a 2 uA replica, and the Schmitt
-trigger's gate level takes 3 uA so that its couplings settle within
-``settle``.
+The power testbench enables the receiver with carrier for 300 us and lowers
+``en`` at 300 us. It prints the mean supply current in three windows after
+``en`` falls, and the rows read the first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window after ``en`` falls
+     - Figure
+     - tt
+     - fast_hot
+   * - 20 to 100 us
+     - ``off_na``
+     - 1.72 nA
+     - 8.03 nA
+   * - 300 to 400 us
+     - ``off_middle_na``
+     - 0.43 nA
+     - 7.12 nA
+   * - 900 to 1000 us
+     - ``off_late_na``
+     - 0.32 nA
+     - 7.22 nA
+
+The figures are from ``signoff sim signoff/kobwake.toml power --corner tt``
+and ``--corner fast_hot`` on commit 8dc5e74, with kw_amp1, kw_amp2 and
+kw_schmitt extracted and kw_bias and kw_detector on the schematic. In power-down kw_bias holds every block's ``ib``
+line at vdd, and kw_amp2 and kw_schmitt hold ``ntd`` and ``cm`` at vss from
+``off``, so no mirror conducts. What is left at tt in the first window is
+kw_amp1's replica diode charging ``vcm``, the gates and the antenna pins as
+its sink turns off, and at fast_hot it is leakage spread over the blocks. A
+copy of the testbench's run folder from ``signoff sim signoff/kobwake.toml
+power --schematic``, with each block on a supply source of its own, was run on
+the circuits of commit 650a4f8. From 20 to 100 us after ``en`` fell kw_amp1
+drew 0.98 of the 1.12 nA at tt, and at fast_hot kw_bias drew 1.7, kw_amp1 1.1,
+kw_amp2 0.46, kw_schmitt 1.6 and kw_detector 1.1 nA of 6.3 nA.
+
+Before the gate lines were driven the same windows gave 93.0, 9.3 and 3.2 nA
+at tt and 107.2, 18.2 and 11.2 nA at fast_hot (commit 15844ef, same command,
+read with the present ``bench/measure.py``), so the specification's 50 nA
+held only from about 90 us after ``en`` fell.
+
+The active power is above the plan's 41 uW because stage 2 runs 10 uA with a
+2 uA replica, and the Schmitt trigger's gate level takes 3 uA so that its
+couplings settle within ``settle``. Single bursts of detector current inside
+the 200 to 300 us window move the figure by up to 3 uW between runs that
+differ only in the split of the hold capacitor (60.3 uW on commit 97f65ef,
+63.2 uW on 8dc5e74). In the per-block copy of the testbench the detector drew
+2.4 uA in one 20 us span against 1.0 uA in the others.
