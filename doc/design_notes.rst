@@ -146,7 +146,9 @@ Stand-alone ngspice runs made while sizing stage 2 gave 1.4 dB more gain at
 slow_cold than the same deck under ``signoff sim``. The kit's models need
 ``set ngbehavior=hsa`` in ``.spiceinit``, which sign-off sets and a bare
 ngspice run does not, and without it the nmos tail mirror copied 10 percent
-more current. Every design run now uses the same start-up file.
+more current. At fast_hot a bare run of a sign-off run folder stops in the
+model's parameter check of kw_bias's series switch (u0 below zero at 125 C).
+Every design run now uses the same start-up file.
 
 IREF high at 125 C
 ------------------
@@ -338,6 +340,69 @@ In the decoder's OpenROAD flow a tie cell placed against some neighbouring
 cells breaks the npc.2 spacing rule. The flow now pads the tie cell by one
 site on each side whenever the placement is legalised (``flow/padding.tcl``,
 before detailed placement, clock tree synthesis and global routing).
+
+Gate lines floating in power-down
+---------------------------------
+
+Judged from 20 us after ``en`` falls instead of 900 us, the receiver drew 93.0
+nA at tt and 107.2 nA at fast_hot (power testbench, drawn blocks extracted,
+commit 15844ef). kw_bias stopped its sinks, but nothing drove the blocks' gate
+lines, so each pmos diode charged its own line through its subthreshold
+current and the mirrors on it, the 40-finger stage-1 tail above all, followed
+with a 1/t decay. Stage 2's 22-finger tail did the same from ``ntd``. kw_bias
+now pulls the five ``ib`` lines to vdd through 0.42/1 pfets gated by ``enp``,
+and kw_amp2 and kw_schmitt pull ``ntd`` and ``cm`` to vss through 0.42/1 nfets
+on a new ``off`` port. The same window gives 1.72 nA at tt and 8.03 nA at
+fast_hot.
+
+Replica level still charging after power-down
+---------------------------------------------
+
+With the gate lines driven, 0.98 of the 1.12 nA left at tt from 20 to 100 us
+after ``en`` fell came from kw_amp1 (copy of the power testbench with each
+block on its own supply, schematic, circuits of commit 650a4f8). Its replica
+sink's gate ``nsink`` decays slowly, and the sink keeps drawing current
+through the replica diode. With ``nsink`` pulled to vss in the same copy
+kw_amp1 drew 0.95 nA, since ``vcm``, the gates and the antenna pins tied to it
+by ``settle`` then charge upward through the diode with the same decay.
+Holding ``vcm`` at vdd would need an active-low power-down line in kw_amp1 and
+a longer slew at enable, and it was not tried. ``nsink`` is left undriven.
+
+Power-down current read through ringing
+---------------------------------------
+
+After ``en`` falls the supply current in the power testbench rings with the
+trapezoidal rule, changing sign at every time point by 9.9 uA at 320 us and
+1.5 uA at 1200 us. Interpolating the current at window edges that fall between
+time points read 3.21 nA at tt, against 1.72 nA from whole steps (power
+testbench, drawn blocks extracted, commit 66884f5). The window mean now
+interpolates the running integral of the current, which is exact through such
+ringing (``tests/test_measure.py``).
+
+First assertion later at hot_low
+--------------------------------
+
+With the ``ib`` lines at vdd in power-down, the stage-1 tail line starts from
+vdd at enable instead of the 1.31 V where it rested, and at hot_low it reaches
+its level about 2 us later. Stage 1's outputs then kick the stage-2 replica
+node later in ``settle``, and stage 2's gates were released 22 mV above their
+level against 12 mV before. Stage 2 has least headroom at hot_low, and its
+output swing was 1.6 dB lower 20 us after enable and 0.6 dB lower at 60 us. In
+copies of the wake testbench at eight carrier phases (extracted, circuits of
+commit 650a4f8) the latest assertion at hot_low was 63.0 us against 58.2 us at
+commit 15844ef, and the mean 53.6 us against 48.9 us. A longer ``settle``
+would add more at slow_cold, where the wake time is largest, so nothing was
+changed. The wake row holds at every corner.
+
+Hold capacitor beyond the generator
+-----------------------------------
+
+The detector's hold capacitor was one 31.5 um MIM plate, and the kit's Magic
+generator draws at most 30 um. It is now two repeated 22.23 um units, the side
+at which the kit's model, which widens each side by an edge bias before taking
+the area, gives the old plate's value at tt and within 0.3 percent at the
+capacitor corners. The detector testbench gives the same assert delay at every
+corner and a hold within 0.05 us of the old one.
 
 Known hazards
 -------------
