@@ -93,11 +93,11 @@ def window_mean(time, values, start, end):
             f"record from {time[0]:g} to {time[-1]:g} s does not cover the window {start:g} to {end:g} s"
         )
     end = min(end, time[-1])
-    inside = (time > start) & (time < end)
-    points = np.concatenate(([start], time[inside], [end]))
-    samples = np.interp(points, time, values)
-    area = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points))
-    return float(area / (end - start))
+    # the running integral is interpolated at the edges, not the samples, because
+    # trapezoidal ringing flips a supply current's sign from one time point to
+    # the next, and only whole steps between time points average it out
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))))
+    return float((np.interp(end, time, area) - np.interp(start, time, area)) / (end - start))
 
 
 def interpolate(x, y, point):
@@ -234,13 +234,15 @@ def measure_ac(record):
     return [("gain_db", gain_db), ("f3db_khz", 10**corner / 1e3)], None
 
 
-# en falls at 300 us after 300 us of activity with carrier, and the off
-# current is judged 900 to 1000 us later, where it has settled
+# en falls at 300 us after 300 us of activity with carrier. The off current
+# is judged from 20 us after the fall, once the chain's nodes have reached
+# their power-down levels, and the later windows show whether anything still
+# decays.
 POWER_ACTIVE = (200e-6, 300e-6)
 POWER_OFF = {
-    "off_early_na": (350e-6, 400e-6),
+    "off_na": (320e-6, 400e-6),
     "off_middle_na": (600e-6, 700e-6),
-    "off_na": (1200e-6, 1300e-6),
+    "off_late_na": (1200e-6, 1300e-6),
 }
 
 
