@@ -22,7 +22,7 @@ xrn srcn sensen 0 sky130_fd_pr__res_high_po_0p35 l=179
 cwp sensep 0 10f
 cwn sensen 0 10f
 
-xschmitt sensep sensen lim ib_schmitt settle vdd 0 kw_schmitt
+xschmitt sensep sensen lim ib_schmitt settle off vdd 0 kw_schmitt
 cwlim lim 0 10f
 
 * stage 1 holds the pins at its input level, and 50 mV across them reads the shunt
