@@ -248,6 +248,23 @@ and documents, with further runs on the extracted blocks.
        mismatch-hot-low`` outside CI (``doc/mismatch_hot_low.csv``); ac
        and stage2 with ``--samples 20`` at hot_low; all on commit 15844ef,
        extracted
+   * - M3
+     - The 16-chip burst decoded only from 0.5 to 4 mVpp at tt and
+       slow_cold and 0.7 to 7 mVpp at hot_low. Above that the tank's
+       ring-down (tau 25.5 us) holds the limiter on past the decoder's
+       quarter bit, and at 30 mVpp ``wake`` loses edges. A tool held against
+       the tyre gives hundreds of millivolts.
+     - serious for the product
+     - kw_damp damps the tank in two latched steps from a threshold at the
+       Schmitt trigger's pins (4.2 times its hysteresis at tt), which divide
+       the amplitude and tau by 2.2 and 5. The steps engage only toward more
+       damping while ``en`` is high, and settle clears them, now also when
+       the supply comes up with ``en`` high. Their state leaves the IP on
+       ``damp1`` and ``damp2``.
+     - decode_strong and decode_mid at every corner; damp (threshold,
+       overdrive after each step, dwell, reset); quiet and decode (no step
+       engaged); pins at 1 Vpp; ``make decode-range`` to 1 Vpp at every
+       corner
    * - M4
      - The detector's hold capacitor was one 31.5 um MIM plate, beyond the
        30 um that the kit's generator draws, so a drawn detector could not
@@ -255,3 +272,10 @@ and documents, with further runs on the extracted blocks.
      - minor, latent
      - Two repeated 22.23 um units with the capacitance of the old plate.
      - detector at every corner; lvs of kw_detector once it is drawn
+   * - M5
+     - Each drawn block's script carries its own paint helpers under other
+       names, so a fix in one never reaches the others.
+     - minor, style
+     - One shared file of paint helpers, taken up with the layouts of
+       kw_bias, kw_detector and kw_damp. Not done yet.
+     - the block configurations' DRC and LVS, once the scripts move
