@@ -20,7 +20,9 @@ cwake wake 0 20f
 cdamp1 damp1 0 20f
 cdamp2 damp2 0 20f
 
-vclk clk_src 0 pulse(0 {vdd} 500n 5n 5n 495n 1u)
+* the clock starts 175 us before the first carrier chip, because the decoder
+* has nothing to do in the quiet window and each clock edge costs solver steps
+vclk clk_src 0 pulse(0 {vdd} 450.5u 5n 5n 495n 1u)
 rclk clk_src clk 1k
 cclk clk 0 10f
 xdecoder clk en wake data valid kw_decoder_bridge

@@ -8,9 +8,9 @@ xptimer timer ib vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=8 nf=1 ad=0.435 as=0.43
 * threshold
 * the negative gate sits I R above the positive one, and I R across high_po is
 * ptat like the schmitt trigger's hysteresis, so the threshold tracks it
-* 384 kohm sets 4.2 times the hysteresis at tt and 4.8 at hot_low, where
+* 420 kohm sets 4.6 times the hysteresis at tt and 5.3 at hot_low, where
 * the chain saturates at 330 mV and a higher threshold would never be reached
-xroff cmb cma vss sky130_fd_pr__res_high_po_0p35 l=384
+xroff cmb cma vss sky130_fd_pr__res_high_po_0p35 l=420
 * the narrow long diode puts cma near 0.8 V, so the tail keeps its headroom
 xncm cma cma vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=6 nf=1 ad=0.26 as=0.26 pd=2.38 ps=2.38
 
@@ -37,60 +37,47 @@ xnload sense cma vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 nf=1 ad=0.1218 as=0
 xphn hitn sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnhn hitn sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* hit filter
-* sense is a weak node, and a solver step taken across a schmitt edge can
-* swing it for one iteration, so the latches see hit only through a slow
-* current-starved node that no single step of 100 ns can carry past threshold
-xpfl strong hitn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnfl strong hitn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcfl strong vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xphs strongb strong vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnhs strongb strong vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphit hit strongb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnhit hit strongb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* held at rest in settle, since the bias lines fall at power-down and would
+* leave sense floating near mid-rail, into the next inverter
+xpsi settleb settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnsi settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdr dp settleb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnsr sense settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* step 1 latch, set by the first hit and cleared by settle
-xpa1 ta1 settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpa2 q1 q1b ta1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xna1 q1 settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xna2 q1 q1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpa3 ta2 hit vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpa4 q1b q1 ta2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xna3 q1b hit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xna4 q1b q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* step 1 state, set by the first hit and cleared by settle
+* a regenerative latch of small nodes was found flipped by single solver
+* steps, so the state sits on 0.45 pF kept by a weak inverter, and no device
+* but the set switch can move it a volt in one step of 200 ns
+xps1 s1 hitn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnr1 s1 settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcs1 s1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xpk1 s1 d1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnk1 s1 d1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpi1 d1b s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xni1 d1b s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * dwell timer, 50 nA into 2.5 pF crosses the inverter near 35 us after step 1
 * step 2 waits for it, so the tank's decay after step 1 cannot set it
 xct1 timer vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xct2 timer vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xntr timer q1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xntr timer d1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * long first inverter limits crowbar current on the slow ramp
 xpar armedb timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnar armedb timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* step 2 set, hit while armed
-xps1 ts1 strongb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xps2 set2 armedb ts1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xns1 set2 strongb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xns2 set2 armedb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* step 2 state, set by a hit while armed
+xpa2 ts2 armedb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xps2 s2 hitn ts2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnr2 s2 settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcs2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xpk2 s2 d2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnk2 s2 d2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpi2 d2b s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xni2 d2b s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* step 2 latch
-xpb1 tb1 settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpb2 q2 q2b tb1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnb1 q2 settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnb2 q2 q2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpb3 tb2 set2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpb4 q2b q2 tb2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnb3 q2b set2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnb4 q2b q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* switch drivers and outputs
-xpo1 d1b q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xno1 d1b q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* outputs
 xpo2 damp1 d1b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xno2 damp1 d1b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpo3 d2b q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xno3 d2b q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpo4 damp2 d2b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xno4 damp2 d2b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
@@ -115,17 +102,12 @@ cw_cmb cmb vss 5f
 cw_dp dp vss 2f
 cw_dn dn vss 2f
 cw_sense sense vss 2f
-cw_hit hit vss 3f
 cw_hitn hitn vss 2f
-cw_strongb strongb vss 2f
-cw_q1 q1 vss 2f
-cw_q1b q1b vss 3f
-cw_q2 q2 vss 2f
-cw_q2b q2b vss 2f
-cw_set2 set2 vss 2f
 cw_armedb armedb vss 2f
 cw_d1b d1b vss 5f
 cw_d2b d2b vss 5f
+cw_settleb settleb vss 3f
+cw_ts2 ts2 vss 1f
 cw_s1p s1p vss 3f
 cw_s1n s1n vss 3f
 cw_s2p s2p vss 3f

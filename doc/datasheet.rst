@@ -19,8 +19,8 @@ off.
      |         +--------+     +--------+  |  +------------+     +-------------+
      |                                    | a2p, a2n
      |         +--------------------------+--+
-     +---------| kw_damp: threshold 6 x VST,  |--- damp1, damp2
-  shunt across | 17.6 then 4.7 kOhm           |
+     +---------| kw_damp: threshold 4.2 x VST,|--- damp1, damp2
+  shunt across | 30.4 then 8.9 kOhm           |
   inp and inn  +-----------------------------+
                    ^              ^               ^                    ^
                    +--------------+---------------+--------------------+---- kw_bias: iref, en -> currents, settle
@@ -47,13 +47,14 @@ Strong fields are handled by damping the tank. After the carrier stops, the
 Q 10 tank rings down with a time constant of 25.5 us and the limiter keeps
 toggling while the ring-down exceeds the hysteresis, so a strong burst
 stretches every carrier chip. kw_damp compares the carrier at the Schmitt
-trigger's pins with about six times its hysteresis and, on the first peak
-above that level, closes a switch that puts 17.6 kOhm across the tank (step 1).
+trigger's pins with about 4.2 times its hysteresis and, on the first peak
+above that level, closes a switch that puts 30.4 kOhm across the tank (step 1).
 If the carrier is still above the level after a dwell of 34 us, a second
-switch brings the shunt to 4.7 kOhm (step 2). A shunt Rs divides both the
-tank's amplitude and its time constant by (Rt + Rs) / Rs, about 3 and 9 for
-the two steps, so the ring-down skew stays inside the decoder's window up to
-1 Vpp. The steps never release while ``en`` is high and are cleared by
+switch brings the shunt to 8.9 kOhm (step 2). A shunt Rs divides both the
+tank's amplitude and its time constant by (Rt + Rs) / Rs, 2.2 and 5.1 at tt
+for the two steps, so the ring-down skew stays inside the decoder's window up
+to 1 Vpp. The figures are from the damp testbench at tt (see Electrical
+characteristics). The steps never release while ``en`` is high and are cleared by
 ``settle``, and their state is the coarse field-strength code on ``damp1`` and
 ``damp2``.
 
@@ -80,11 +81,15 @@ and ``damp2`` report the strongest field seen since enable. A much weaker
 burst in the same enable meets a damped tank and can be lost, so the host
 drops ``en`` between wake-up polls, which clears the steps.
 
-When ``en`` falls, the switch opens, the mirror gate line is pulled to vss and
-the ``iref`` pin is clamped to vdd, so the host's source stops with no current
-through the chain. ``settle`` rises again, ``wake`` is held low, and every node
-returns to a rail or to a common-mode level. The off current decays as those
-nodes discharge (see Timing).
+When ``en`` falls, the switch opens, the reference gate line is pulled to
+vss and the ``iref`` pin is clamped to vdd, so the host's source stops with no
+current through the chain. Every block's mirror gate line is pulled to vdd,
+and stage 2's tail line and the Schmitt trigger's gate level to vss through
+``off``, so no mirror conducts while its line drifts. ``settle`` rises again,
+``wake`` is held low, the damping steps are cleared, and every node returns to
+a rail or to a common-mode level. ``settle`` is also asserted when the supply
+comes up with ``en`` already high. The off current settles within a few tens
+of microseconds (see Timing).
 
 The chain holds no feedback amplifier and no self-biased block. Every current
 is a mirror of IREF, which the host supplies, and every bias level is a diode
@@ -121,8 +126,8 @@ Pins
    * - damp1, damp2
      - out
      - field-strength code, the damping steps engaged since enable: both low
-       below about 2.7 mVpp, ``damp1`` high above it and both high above
-       about 8.5 mVpp at tt (see Decodable input range); cleared while
+       below about 1.9 mVpp, ``damp1`` high above it and both high above
+       about 4.2 mVpp at tt (see Decodable input range); cleared while
        ``settle`` is high
    * - vdd, vss
      - supply
@@ -783,7 +788,7 @@ generators, with common-centroid input pairs between dummies, matched loads,
 and MIM coupling capacitors as arrays of units of at most 30 x 30 um. Each
 passes the kit's KLayout DRC and Magic's full rules with no error and matches
 its schematic in Netgen (its own configuration in ``signoff/``). kw_bias,
-kw_detector and the top level are not drawn.
+kw_detector, kw_damp and the top level are not drawn.
 
 .. list-table::
    :header-rows: 1
