@@ -19,7 +19,7 @@ off.
      |         +--------+     +--------+  |  +------------+     +-------------+
      |                                    | a2p, a2n
      |         +--------------------------+--+
-     +---------| kw_damp: threshold 4.2 x VST,|--- damp1, damp2
+     +---------| kw_damp: threshold 4.5 x VST,|--- damp1, damp2
   shunt across | 30.4 then 8.9 kOhm           |
   inp and inn  +-----------------------------+
                    ^              ^               ^                    ^
@@ -47,7 +47,7 @@ Strong fields are handled by damping the tank. After the carrier stops, the
 Q 10 tank rings down with a time constant of 25.5 us and the limiter keeps
 toggling while the ring-down exceeds the hysteresis, so a strong burst
 stretches every carrier chip. kw_damp compares the carrier at the Schmitt
-trigger's pins with about 4.2 times its hysteresis and, on the first peak
+trigger's pins with about 4.5 times its hysteresis and, on the first peak
 above that level, closes a switch that puts 30.4 kOhm across the tank (step 1).
 If the carrier is still above the level after a dwell of 34 us, a second
 switch brings the shunt to 8.9 kOhm (step 2). A shunt Rs divides both the
@@ -126,8 +126,8 @@ Pins
    * - damp1, damp2
      - out
      - field-strength code, the damping steps engaged since enable: both low
-       below about 1.9 mVpp, ``damp1`` high above it and both high above
-       about 4.2 mVpp at tt (see Decodable input range); cleared while
+       below about 2.0 mVpp, ``damp1`` high above it and both high above
+       about 4.4 mVpp at tt (see Decodable input range); cleared while
        ``settle`` is high
    * - vdd, vss
      - supply

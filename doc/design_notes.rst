@@ -367,14 +367,26 @@ Step latch set by a solver step
 -------------------------------
 
 At hot_low the damp testbench engaged step 1 at 176 mV, below the 400 mV
-threshold. With the latch and comparator nodes saved, the latch flipped in a
-single 100 ns time step next to an edge of the Schmitt trigger, while the
+threshold. With the latch and comparator nodes saved, the NOR latch flipped in
+a single 100 ns time step next to an edge of the Schmitt trigger, while the
 comparator output and its buffer never left vss. With a 10 ns maximum step the
 same deck did not flip, so the fault is numerical, and it needs no decoder
-bridge (compare the wake latch note above). The latch is now set through a
-slow node: a current-starved inverter (0.42/8 devices) charges 0.45 pF, which
-no single step of 100 ns can carry past the next inverter's threshold. The
-threshold at hot_low is then 400 mV, as at fast_hot.
+bridge (compare the wake latch note above). A slow filter on the latch's set
+input removed that case, but in the first CI run of the damping block the
+latch still set by itself at 1784.9 us in the 1 mVpp decode testbench at
+slow_cold, far below the threshold. A latch of small nodes has two solutions
+at every time step, and the solver can land on the other one. Each step's
+state is now a node of 0.45 pF, set by a 2/2 pfet, cleared by settle and held
+by a weak inverter (0.42/8 and 0.42/16). Without a hit no device can move that
+node by a volt in one step of 200 ns, so the flipped state is no solution of
+the step. A 0.42/20 keeper first used there made the operating point fail at
+slow_cold by every method, and 0.42/16 does not.
+
+In the same CI run the off current at fast_hot was 1244 nA in the window 20
+to 100 us after ``en`` falls, against 8 nA before the block was added. The
+comparator's second stage leaves its output floating near mid-rail when the
+bias lines fall, and the inverter after it conducted. Its input is now held
+high and its output low while settle is high.
 
 Shunt read at the wrong pin level
 ---------------------------------
@@ -409,9 +421,9 @@ and 9. At hot_low the 10 mVpp burst gave 3 bit errors with no step engaged
 (decode_mid testbench, 16 chips). With the nodes saved the carrier at the
 Schmitt trigger's pins stopped at 330 mV, because stage 1's outputs there
 have only 0.4 V above them and stage 2's 0.34 V below, while the threshold had
-grown to 400 mV with temperature. The threshold is now 4.2 times the
-hysteresis at tt (4.8 at hot_low, 274 mV), and the steps divide by 2.2 and 5,
-so that each still leaves r at 1.6 or more at slow_cold, where the threshold
+grown to 400 mV with temperature. The threshold is now 4.5 times the
+hysteresis at tt (5.2 at hot_low, 293 mV), and the steps divide by 2.2 and 5,
+so that each still leaves r at 1.57 or more at slow_cold, where the threshold
 is lowest against the hysteresis.
 
 Dwell timer current

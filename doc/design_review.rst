@@ -256,7 +256,7 @@ and documents, with further runs on the extracted blocks.
        the tyre gives hundreds of millivolts.
      - serious for the product
      - kw_damp damps the tank in two latched steps from a threshold at the
-       Schmitt trigger's pins (4.2 times its hysteresis at tt), which divide
+       Schmitt trigger's pins (4.5 times its hysteresis at tt), which divide
        the amplitude and tau by 2.2 and 5. The steps engage only toward more
        damping while ``en`` is high, and settle clears them, now also when
        the supply comes up with ``en`` high. Their state leaves the IP on

@@ -162,15 +162,15 @@ vdd and stage 2's 0.34 V above vss. There the carrier at the Schmitt trigger's
 pins stops at about 330 mV (decode_mid testbench at 10 mVpp with the nodes
 saved), 5.8 times the hysteresis, so the threshold must lie below it. The
 threshold is I R across high_po, PTAT, while the hysteresis grows only 24
-percent from -40 C to 125 C, so m is smallest at slow_cold. m = 4.2 at tt
-(3.6 at slow_cold, 4.8 at hot_low) with k of 2.2 and 5 at tt keeps m / k at
-1.6 or more everywhere.
+percent from -40 C to 125 C, so m is smallest at slow_cold. m = 4.5 at tt
+(3.6 at slow_cold, 5.2 at hot_low, 293 mV there) with k of 2.2 and 5 at tt
+keeps m / k at 1.57 or more everywhere.
 
 The figures below are from the damp testbench (``signoff sim
-signoff/kobwake.toml damp --corner CORNER`` on commit b622d3c, kw_damp and
-kw_bias on the schematic, kw_amp1 and kw_schmitt extracted)
-and A from the ac testbench on commit 070760f (kw_amp1, kw_amp2 and
-kw_schmitt extracted, kw_damp on the schematic).
+signoff/kobwake.toml damp --corner CORNER`` on commit b31dffc, kw_damp and
+kw_bias on the schematic, kw_amp1 and kw_schmitt extracted) and A from the ac
+testbench on commit 070760f (kw_amp1, kw_amp2 and kw_schmitt extracted,
+kw_damp on the schematic).
 
 .. list-table::
    :header-rows: 1
@@ -185,36 +185,36 @@ kw_schmitt extracted, kw_damp on the schematic).
      - r left by step 1, step 2
    * - tt
      - 46.85 dB
-     - 49.6 mV
-     - 4.17
+     - 49.0 mV
+     - 4.49
      - 30.4, 8.92 kOhm
      - 2.22, 5.14
-     - 33.9 us
-     - 1.88, 1.80
+     - 34.1 us
+     - 2.03, 1.94
    * - slow_cold
      - 45.32 dB
-     - 46.0 mV
+     - 46.1 mV
      - 3.57
      - 33.3, 9.77 kOhm
      - 2.11, 4.78
-     - 43.5 us
-     - 1.69, 1.58
+     - 44.0 us
+     - 1.69, 1.57
    * - fast_hot
      - 48.14 dB
-     - 56.3 mV
-     - 4.85
+     - 56.7 mV
+     - 5.19
      - 27.7, 8.15 kOhm
      - 2.33, 5.53
-     - 25.7 us
-     - 2.08, 2.05
+     - 25.9 us
+     - 2.23, 2.19
    * - hot_low
      - 44.77 dB
-     - 56.9 mV
-     - 4.80
+     - 55.9 mV
+     - 5.24
      - 27.7, 8.16 kOhm
      - 2.33, 5.52
-     - 21.4 us
-     - 2.06, 2.03
+     - 21.6 us
+     - 2.25, 2.21
 
 With r1 = A x 0.5 mV / VST the undamped overdrive at 1 mVpp, each step covers
 the amplitudes and skews below. The skew is the bound tau_k ln(r - 1) + 9 us
@@ -230,29 +230,31 @@ overdrive, which sets the ring-down even where the chain saturates.
      - Step 1: up to, tau, skew
      - Step 2: to 1 Vpp, tau, r, skew
    * - tt
-     - 2.22
-     - 1.88 mVpp, 38.4 us
-     - 4.17 mVpp, 11.5 us, 22.3 us
-     - 4.96 us, 432, 39.1 us
+     - 2.24
+     - 2.00 mVpp, 40.8 us
+     - 4.43 mVpp, 11.5 us, 23.4 us
+     - 4.96 us, 437, 39.1 us
    * - slow_cold
-     - 2.01
+     - 2.00
      - 1.78 mVpp, 33.0 us
      - 3.75 mVpp, 12.1 us, 20.4 us
-     - 5.33 us, 420, 41.2 us
+     - 5.33 us, 419, 41.2 us
    * - fast_hot
-     - 2.27
-     - 2.14 mVpp, 43.3 us
-     - 4.99 mVpp, 10.9 us, 23.7 us
-     - 4.61 us, 410, 36.7 us
+     - 2.25
+     - 2.30 mVpp, 45.5 us
+     - 5.37 mVpp, 10.9 us, 24.7 us
+     - 4.61 us, 408, 36.7 us
    * - hot_low
-     - 1.52
-     - 3.16 mVpp, 43.0 us
-     - 7.36 mVpp, 10.9 us, 23.6 us
-     - 4.61 us, 276, 34.9 us
+     - 1.55
+     - 3.38 mVpp, 45.8 us
+     - 7.88 mVpp, 10.9 us, 24.8 us
+     - 4.61 us, 281, 35.0 us
 
-The largest skew in the whole range is 43 us, at the top of the undamped
-range at fast_hot and hot_low, and 1 Vpp leaves 18 us or more. The low edge of
-the range is unchanged (r = 1.3 at 0.57 to 0.85 mVpp without offset). The
+The largest skew in the whole range is 46 us, at the top of the undamped
+range at fast_hot and hot_low, and 1 Vpp leaves 18 us or more. At hot_low the
+chain's saturation delays step 2 beyond the linear 7.9 mVpp, which costs
+nothing, since the skew under step 1 stays near 25 us. The low edge of the
+range is unchanged (r = 1.3 at 0.58 to 0.84 mVpp without offset). The
 measured ranges are in ``doc/decode_range_CORNER.csv`` (``make
 decode-range``).
 
