@@ -8,17 +8,19 @@ xptimer timer ib vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=8 nf=1 ad=0.435 as=0.43
 * threshold
 * the negative gate sits I R above the positive one, and I R across high_po is
 * ptat like the schmitt trigger's hysteresis, so the threshold tracks it
-* 420 kohm sets 4.6 times the hysteresis at tt and 5.3 at hot_low, where
+* 400 kohm sets 4.5 times the hysteresis at tt and 5.2 at hot_low, where
 * the chain saturates at 330 mV and a higher threshold would never be reached
-xroff cmb cma vss sky130_fd_pr__res_high_po_0p35 l=420
+xroff cmb cma vss sky130_fd_pr__res_high_po_0p35 l=400
 * the narrow long diode puts cma near 0.8 V, so the tail keeps its headroom
 xncm cma cma vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=6 nf=1 ad=0.26 as=0.26 pd=2.38 ps=2.38
 
 * input coupling, one 30 um unit a side with the top plate on the gate
+* 9.6 Mohm, because the bias resistor loads stage 2 through the coupling and
+* 3.2 Mohm cost stage 2 its 22 dB at hot_low
 xccp gp sensep sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccn gn sensen sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrbp gp cma vss sky130_fd_pr__res_high_po_0p35 l=3200
-xrbn gn cmb vss sky130_fd_pr__res_high_po_0p35 l=3200
+xrbp gp cma vss sky130_fd_pr__res_high_po_0p35 l=9600
+xrbn gn cmb vss sky130_fd_pr__res_high_po_0p35 l=9600
 xssp gp settle cma vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xssn gn settle cmb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
