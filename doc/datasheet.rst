@@ -268,15 +268,18 @@ which does. The pin voltages are from the bias testbench, on the schematic
 Electrical characteristics
 --------------------------
 
-The figures are from the sign-off run ``signoff run signoff/kobwake.toml
---release`` of commit 523d5af (see Verification), in which kw_amp1, kw_amp2
-and kw_schmitt are simulated from their extracted layouts and kw_bias and
-kw_detector from their schematics with estimated wire loads. The source is
-the 1 mVpp carrier across the tank of Q 10 unless a row says otherwise.
+The figures are from ``signoff run signoff/kobwake.toml`` in the clean-clone
+run of ``.ci/run`` on commit f568dd5 (see Verification), in which kw_amp1,
+kw_amp2 and kw_schmitt are simulated from their extracted layouts and kw_bias,
+kw_detector and kw_damp from their schematics with estimated wire loads. The
+source is the 1 mVpp carrier across the tank of Q 10 unless a row says
+otherwise. The rows from the 8-chip bursts down are the project's own, beyond
+the specification. The 8-chip burst is the bits 1 1 0 1 (chips 01 01 10 01),
+which must deliver 1 0 1.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 10 10 10 10 10 16
+   :widths: 40 12 12 12 12 12
 
    * - Parameter
      - tt
@@ -284,132 +287,199 @@ the 1 mVpp carrier across the tank of Q 10 unless a row says otherwise.
      - fast_hot
      - hot_low
      - Limit
-     - Testbench
-   * - Bit errors, 16-chip burst at 1 mVpp, with the decoder
+   * - 16-chip burst at 1 mVpp, bit errors
      - 0
      - 0
      - 0
      - 0
      - 0
-     - decode
-   * - Bit errors, 4-chip burst at 1 mVpp, 20 mismatch seeds
+   * - 4-chip burst at 1 mVpp, bit errors, 20 mismatch seeds
      - 0 in every seed
      -
      -
      -
      - 0
-     - mismatch
-   * - Bit errors, 16-chip burst at 0.5 mVpp (stretch)
-     - 0
-     -
-     -
-     -
-     - 0
-     - decode_half
    * - First assertion of ``wake``, carrier from enable (us)
      - 48.1
-     - 66.0
-     - 45.8
-     - 50.2
+     - 69.4
+     - 38.0
+     - 54.0
      - at most 100
-     - wake
    * - Two-stage gain at 125 kHz (dB)
-     - 47.17
-     - 45.52
-     - 48.46
-     - 45.30
+     - 47.06
+     - 45.54
+     - 48.35
+     - 44.93
      - at least 43
-     - ac
    * - Upper -3 dB frequency (kHz)
-     - 1072
-     - 991
-     - 1183
-     - 1157
+     - 976
+     - 882
+     - 1099
+     - 1086
      - at least 500
-     - ac
-   * - Input-referred noise, 20 kHz to 1 MHz, tank as source (uVrms)
-     - 17.65
-     - 16.30
+   * - Input-referred noise, 20 kHz to 1 MHz (uVrms)
+     - 17.66
+     - 16.31
      - 19.50
      - 19.43
      - at most 25
-     - noise
-   * - Transitions of ``wake`` in 2 ms with no carrier
+   * - ``wake`` transitions in 2 ms with no carrier
      - 0
      - 0
      - 0
      - 0
      - 0
-     - quiet
-   * - Peak Schmitt input in that window (mV)
-     - 0.28
-     - 9.95
-     - 1.53
-     - 0.77
-     -
-     - quiet
-   * - Transitions of ``wake`` in 0.5 ms with no carrier, 20 mismatch seeds
+   * - ``wake`` transitions in 0.5 ms, 20 mismatch seeds
      - 0 in every seed
      -
      -
      -
      - 0
-     - mismatch
-   * - Schmitt hysteresis at its pins, 125 kHz sine (mV)
-     - +-49.3
-     - +-46.0
-     - +-56.9
-     - +-57.3
+   * - Active power at 1.8 V, IREF included (uW)
+     - 63.5
      -
-     - schmitt
-   * - Schmitt offset without mismatch (mV)
-     - 1.57
-     - 1.71
-     - 1.50
-     - 1.16
      -
-     - schmitt
-   * - Detector assert delay, 125 kHz edges (us)
-     - 20.47
-     - 21.05
-     - 16.41
-     - 12.87
      -
-     - detector
-   * - Detector hold after the last edge (us)
-     - 18.87
-     - 23.87
-     - 15.64
-     - 11.92
+     - at most 90
+   * - Powered-down current, 20 to 100 us after ``en`` falls (nA)
+     - 11.07
      -
-     - detector
-   * - Active power, IREF included (uW)
-     - 61.0
      -
-     - 98.2
      -
-     - at most 90 at tt
-     - power
-   * - Powered-down current, 900 to 1000 us after ``en`` falls (nA)
-     - 3.35
+     - at most 50
+   * - The same at fast_hot, stretch (nA)
      -
-     - 11.3
      -
-     - at most 50 at tt, 1000 at fast_hot (stretch)
-     - power
+     - 18.9
+     -
+     - at most 1000
+   * - 16-chip burst at 0.5 mVpp, stretch, bit errors
+     - 0
+     -
+     -
+     -
+     - 0
    * - Model gain at 125 kHz against the transistors (dB)
-     - 0.009
-     - 0.018
-     - 0.001
-     - 0.004
+     - 0.028
+     - 0.029
+     - 0.031
+     - 0.012
      - at most 1
-     - model
+   * - Decoder testbench failures
+     - 0
+     -
+     -
+     -
+     - 0
+   * - Decoder outputs unknown after reset
+     - 0
+     -
+     -
+     -
+     - 0
+   * - Routed decoder, worst setup slack, slow and fast (ns)
+     - 48.83
+     -
+     -
+     -
+     - at least 0
+   * - Routed decoder, worst hold slack, slow and fast (ns)
+     - 0.21
+     -
+     -
+     -
+     - at least 0
+   * - Routed decoder, violations after detailed routing
+     - 0
+     -
+     -
+     -
+     - 0
+   * - 8-chip burst at 1 Vpp, bit errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 8-chip burst at 1 Vpp, extra ``wake`` edges
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 8-chip burst at 10 mVpp, bit errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 8-chip burst at 10 mVpp, extra ``wake`` edges
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Damping steps engaged by the 1 mVpp burst
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Damping steps engaged in 2 ms with no carrier
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Step threshold, multiple of the Schmitt hysteresis
+     - 4.63
+     - 3.78
+     - 5.20
+     - 5.14
+     - 3 to 5.5
+   * - Overdrive left when step 1 engages
+     - 2.09
+     - 1.79
+     - 2.23
+     - 2.21
+     - at least 1.5
+   * - Overdrive left when step 2 engages
+     - 2.00
+     - 1.67
+     - 2.19
+     - 2.17
+     - at least 1.5
+   * - Dwell from step 1 until step 2 may engage (us)
+     - 34.1
+     - 44.0
+     - 25.9
+     - 21.6
+     - 15 to 60
+   * - Steps left after ``en`` is dropped and raised
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Antenna pins below vdd, 1 Vpp across the tank (V)
+     - 0.27
+     - 0.39
+     - 0.13
+     - 0.13
+     - at least 0
+   * - Antenna pins above vss, 1 Vpp across the tank (V)
+     - 0.46
+     - 0.20
+     - 0.71
+     - 0.36
+     - at least 0
 
-The schmitt and detector figures come from the block testbenches that the
-model bench runs in the same sign-off run (the Schmitt trigger extracted, the
-detector on its schematic). The active power at fast_hot is printed by the
-power testbench at 1.98 V and has no limit. ``signoff`` prints every row as
-met "on the schematic", because kw_bias and kw_detector are not drawn.
+
+The damp and pins rows come from their own testbenches (damp with kw_amp1 and
+kw_schmitt extracted). ``signoff`` prints every row as met "on the schematic",
+because kw_bias, kw_detector and kw_damp are not drawn. Under mismatch at
+hot_low, outside CI, the 4-chip burst fails in 5 of 20 seeds through stage 2's
+headroom (``make mismatch-hot-low``, see the error budget).
 
 Decodable input range
 ---------------------
@@ -612,30 +682,30 @@ Timing
      - 23.3
      - 33.7
      - 17.6
-     - 13.9
+     - 14.0
      - bias
    * - First assertion of ``wake``, carrier from enable (us)
      - 48.1
-     - 66.0
-     - 45.8
-     - 50.2
+     - 69.4
+     - 38.0
+     - 54.0
      - wake
-   * - Supply current 50 to 100 us after ``en`` falls (nA)
-     - 59.1
+   * - Supply current 20 to 100 us after ``en`` falls (nA)
+     - 11.07
      -
-     - 70.7
+     - 18.87
      -
      - power
    * - Supply current 300 to 400 us after ``en`` falls (nA)
-     - 9.34
+     - 1.43
      -
-     - 18.2
+     - 9.08
      -
      - power
    * - Supply current 900 to 1000 us after ``en`` falls (nA)
-     - 3.35
+     - 0.70
      -
-     - 11.3
+     - 8.48
      -
      - power
 
@@ -645,9 +715,9 @@ enables the receiver with carrier for 300 us and then lowers ``en``, so the
 off current includes the discharge of every node that the active period
 charged. The drop across kw_bias's series switch is at most 5 mV
 (slow_cold). The bias figures are from ``signoff sim
-signoff/kobwake.toml bias`` at the four corners on the same commit, on the
+signoff/kobwake.toml bias`` at the four corners on commit 66884f5, on the
 schematic, since that testbench is not a sign-off row. The others are from
-the sign-off run.
+the CI run of commit f568dd5.
 
 Gain against frequency
 ----------------------
@@ -682,7 +752,12 @@ offset, and the detector's slopes, assert delay and hold. Its command bench
 header and netlist, with the drawn blocks extracted, fits the parameters, and
 writes them to ``params.json``. The record kernel runs sample by sample at
 4 MHz through the Schmitt trigger, the detector and a copy of the decoder's
-logic at its 1 MHz clock.
+logic at its 1 MHz clock. It advances the tank's envelope in the same loop,
+so that the damping steps act on it: step 1 engages at the first sample above
+the damp testbench's threshold, step 2 at the first one a dwell later, and a
+shunt Rs divides the envelope's level and time constant by (Rt + Rs) / Rs.
+The chain stays linear at every amplitude, so the model does not show the
+stages saturating as the transistors do at large inputs.
 
 The model is compared with the transistors in the same sign-off run. Only the
 gain is a sign-off row. The upper -3 dB frequency comes out high because one
@@ -807,16 +882,18 @@ The routed decoder, as the flow draws it in the sign-off run, is below.
 Verification
 ------------
 
-``signoff run signoff/kobwake.toml --release`` on commit 523d5af ended in
-``SIGNOFF PASS``: 17 of 17 rows met, and its three planted faults (a bias sink
-of the wrong length, a top-level wire load typed in the wrong unit, a decoder
-that samples at half a bit) each caught. It ran for 19 min 25 s on 8 cores
-with four model records running beside it at low priority. Each drawn block's
-own configuration (``signoff/kw_amp1.toml``, ``kw_amp2.toml``,
-``kw_schmitt.toml``) checks DRC, LVS and its gain or hysteresis on the
-extracted netlist, and the kw_schmitt one catches the fourth planted fault, in
-the layout. Those configurations run in CI (``make test``) and were not part of
-the release run.
+``.ci/run`` on a clean clone of commit f568dd5 with an empty HOME ended with
+``SIGNOFF PASS`` on all four configurations: ``signoff/kobwake.toml`` with
+every locked row and the project's own rows met at the four corners and the
+20 seeds, and its four planted faults (a bias sink of the wrong length, a
+top-level wire load typed in the wrong unit, a step-2 state of kw_damp that
+settle does not clear, a decoder that samples at half a bit) each caught.
+Each drawn block's own configuration (``signoff/kw_amp1.toml``,
+``kw_amp2.toml``, ``kw_schmitt.toml``) checks DRC, LVS and its gain or
+hysteresis on the extracted netlist, and the kw_schmitt one catches the fifth
+planted fault, in the layout. The run took 30 min 5 s on 8 cores with the
+decode-range sweep and the model records running beside it at the lowest
+priority. No ``--release`` run was made of this commit.
 
 The plots are generated by ``doc/plots.py`` (``make datasheet-plots``) from
 the sign-off run's folder and the model records, and the layout pictures by

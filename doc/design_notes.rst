@@ -421,10 +421,21 @@ and 9. At hot_low the 10 mVpp burst gave 3 bit errors with no step engaged
 (decode_mid testbench, 16 chips). With the nodes saved the carrier at the
 Schmitt trigger's pins stopped at 330 mV, because stage 1's outputs there
 have only 0.4 V above them and stage 2's 0.34 V below, while the threshold had
-grown to 400 mV with temperature. The threshold is now 4.5 times the
-hysteresis at tt (5.2 at hot_low, 293 mV), and the steps divide by 2.2 and 5,
-so that each still leaves r at 1.57 or more at slow_cold, where the threshold
+grown to 400 mV with temperature. The threshold is now 4.6 times the
+hysteresis at tt (5.1 at hot_low, 289 mV), and the steps divide by 2.2 and 5,
+so that each still leaves r at 1.67 or more at slow_cold, where the threshold
 is lowest against the hysteresis.
+
+Stage 2 loaded below 22 dB by the sense
+---------------------------------------
+
+With the damping block's sense inputs on stage 2's outputs, kw_amp2's own
+row gave 21.95 dB at hot_low against 22 (signoff/kw_amp2.toml in the CI run
+of commit b31dffc). The sense gates were biased through 3.2 MOhm, which
+loads the outputs through the 1.8 pF coupling as a conductance of about
+0.3 uS against the 167 kOhm loads. Halving the resistor made it worse
+(21.79 dB), and 9.6 MOhm gives 22.12 dB. The threshold, which the coupling
+now attenuates less, was brought back with a 400 kOhm offset resistor.
 
 Dwell timer current
 -------------------

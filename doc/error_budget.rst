@@ -162,15 +162,15 @@ vdd and stage 2's 0.34 V above vss. There the carrier at the Schmitt trigger's
 pins stops at about 330 mV (decode_mid testbench at 10 mVpp with the nodes
 saved), 5.8 times the hysteresis, so the threshold must lie below it. The
 threshold is I R across high_po, PTAT, while the hysteresis grows only 24
-percent from -40 C to 125 C, so m is smallest at slow_cold. m = 4.5 at tt
-(3.6 at slow_cold, 5.2 at hot_low, 293 mV there) with k of 2.2 and 5 at tt
-keeps m / k at 1.57 or more everywhere.
+percent from -40 C to 125 C, so m is smallest at slow_cold. m = 4.6 at tt
+(3.8 at slow_cold, 5.1 at hot_low, 289 mV there) with k of 2.2 and 5 at tt
+keeps m / k at 1.67 or more everywhere.
 
 The figures below are from the damp testbench (``signoff sim
-signoff/kobwake.toml damp --corner CORNER`` on commit b31dffc, kw_damp and
+signoff/kobwake.toml damp --corner CORNER`` on commit f568dd5, kw_damp and
 kw_bias on the schematic, kw_amp1 and kw_schmitt extracted) and A from the ac
-testbench on commit 070760f (kw_amp1, kw_amp2 and kw_schmitt extracted,
-kw_damp on the schematic).
+testbench in the clean-clone CI run of the same commit (kw_amp1, kw_amp2 and
+kw_schmitt extracted, kw_damp on the schematic).
 
 .. list-table::
    :header-rows: 1
@@ -184,37 +184,37 @@ kw_damp on the schematic).
      - Dwell
      - r left by step 1, step 2
    * - tt
-     - 46.85 dB
-     - 49.0 mV
-     - 4.49
+     - 47.06 dB
+     - 47.5 mV
+     - 4.63
      - 30.4, 8.92 kOhm
      - 2.22, 5.14
      - 34.1 us
-     - 2.03, 1.94
+     - 2.09, 2.00
    * - slow_cold
-     - 45.32 dB
-     - 46.1 mV
-     - 3.57
+     - 45.54 dB
+     - 44.4 mV
+     - 3.78
      - 33.3, 9.77 kOhm
      - 2.11, 4.78
      - 44.0 us
-     - 1.69, 1.57
+     - 1.79, 1.67
    * - fast_hot
-     - 48.14 dB
-     - 56.7 mV
-     - 5.19
+     - 48.35 dB
+     - 56.6 mV
+     - 5.20
      - 27.7, 8.15 kOhm
      - 2.33, 5.53
      - 25.9 us
      - 2.23, 2.19
    * - hot_low
-     - 44.77 dB
-     - 55.9 mV
-     - 5.24
+     - 44.93 dB
+     - 56.3 mV
+     - 5.14
      - 27.7, 8.16 kOhm
      - 2.33, 5.52
      - 21.6 us
-     - 2.25, 2.21
+     - 2.21, 2.17
 
 With r1 = A x 0.5 mV / VST the undamped overdrive at 1 mVpp, each step covers
 the amplitudes and skews below. The skew is the bound tau_k ln(r - 1) + 9 us
@@ -230,38 +230,39 @@ overdrive, which sets the ring-down even where the chain saturates.
      - Step 1: up to, tau, skew
      - Step 2: to 1 Vpp, tau, r, skew
    * - tt
-     - 2.24
-     - 2.00 mVpp, 40.8 us
-     - 4.43 mVpp, 11.5 us, 23.4 us
-     - 4.96 us, 437, 39.1 us
+     - 2.37
+     - 1.95 mVpp, 41.8 us
+     - 4.33 mVpp, 11.5 us, 23.8 us
+     - 4.96 us, 462, 39.4 us
    * - slow_cold
-     - 2.00
-     - 1.78 mVpp, 33.0 us
-     - 3.75 mVpp, 12.1 us, 20.4 us
-     - 5.33 us, 419, 41.2 us
+     - 2.13
+     - 1.78 mVpp, 35.1 us
+     - 3.75 mVpp, 12.1 us, 21.4 us
+     - 5.33 us, 446, 41.5 us
    * - fast_hot
-     - 2.25
-     - 2.30 mVpp, 45.5 us
-     - 5.37 mVpp, 10.9 us, 24.7 us
-     - 4.61 us, 408, 36.7 us
+     - 2.31
+     - 2.25 mVpp, 45.6 us
+     - 5.26 mVpp, 10.9 us, 24.7 us
+     - 4.61 us, 418, 36.8 us
    * - hot_low
-     - 1.55
-     - 3.38 mVpp, 45.8 us
-     - 7.88 mVpp, 10.9 us, 24.8 us
-     - 4.61 us, 281, 35.0 us
+     - 1.57
+     - 3.28 mVpp, 45.2 us
+     - 7.64 mVpp, 10.9 us, 24.5 us
+     - 4.61 us, 284, 35.0 us
 
 The largest skew in the whole range is 46 us, at the top of the undamped
 range at fast_hot and hot_low, and 1 Vpp leaves 18 us or more. At hot_low the
-chain's saturation delays step 2 beyond the linear 7.9 mVpp, which costs
+chain's saturation delays step 2 beyond the linear 7.6 mVpp, which costs
 nothing, since the skew under step 1 stays near 25 us. The low edge of the
-range is unchanged (r = 1.3 at 0.58 to 0.84 mVpp without offset). The
+range is unchanged (r = 1.3 at 0.55 to 0.83 mVpp without offset). The
 measured ranges are in ``doc/decode_range_CORNER.csv`` (``make
 decode-range``).
 
 Below the threshold the sense comparator loads stage 2's outputs through one
-30 um MIM unit a side. It costs 0.35 dB of gain and 8 percent of bandwidth at
-tt (ac testbench, 46.85 dB and 990 kHz against 47.2 dB and 1072 kHz before),
-and the noise is unchanged at 17.7 uVrms.
+30 um MIM unit and a 9.6 MOhm bias resistor a side. It costs 0.1 dB of gain
+and 1 to 11 percent of bandwidth (ac testbench in the CI run of commit
+f568dd5, 47.06 dB and 976 kHz at tt against 47.17 dB and 1072 kHz in the
+release run of commit 523d5af), and the noise is unchanged at 17.7 uVrms.
 
 Stack at hot_low
 ----------------

@@ -1,46 +1,65 @@
 # Kobwake
 
-Kobwake is a 125 kHz on-off-keyed LF wake-up receiver IP for a tyre-pressure sensor chip, built in SKY130 on 1.8 V devices. It amplifies a 1 mVpp differential carrier from the antenna tank, limits it, turns carrier activity into the chip stream `wake`, and a Manchester decoder clocked by the host recovers 4 kbps data from it. It runs from 1.62 to 1.98 V over -40 to 125 C, asserts `wake` within 100 us of enable, and draws a few nanoamperes when off.
+Kobwake is a 125 kHz on-off-keyed LF wake-up receiver IP for a tyre-pressure sensor chip, built in SKY130 on 1.8 V devices. It amplifies a 1 mVpp differential carrier from the antenna tank, limits it, turns carrier activity into the chip stream `wake`, and a Manchester decoder clocked by the host recovers 4 kbps data from it. It decodes from 1 mVpp to 1 Vpp across the tank at every corner, runs from 1.62 to 1.98 V over -40 to 125 C, asserts `wake` within 100 us of enable, and draws a few nanoamperes when off.
 
 ```
             +--------+     +--------+     +------------+     +-------------+
  inp ---||--| kw_amp1|-||--| kw_amp2|-||--| kw_schmitt |-----| kw_detector |--- wake ---> kw_manchester (RTL)
  inn ---||--|        |-||--|        |-||--|            | lim |             |             clk, data, valid
-            +--------+     +--------+     +------------+     +-------------+
+  |         +--------+     +--------+  |  +------------+     +-------------+
+  |                                    | a2p, a2n
+  |         +--------------------------+--+
+  +---------| kw_damp: two latched shunts |--- damp1, damp2 (field strength)
+            +-----------------------------+
                 ^              ^               ^                    ^
                 +--------------+---------------+--------------------+---- kw_bias: iref, en -> currents, settle
 ```
 
-Two things set the design apart. The gain is held by a constant-gm reference current from the host against matched high_po loads, so each weak-inversion stage keeps I R / (n UT) over process and temperature, and offsets are blocked by coupling capacitors at every stage instead of being trimmed. The activity detector is an integrating one whose assert delay matches its hold, so the ring-down skew of the Q 10 tank is centred on the decoder's sampling window.
+Three things set the design apart. The gain is held by a constant-gm reference current from the host against matched high_po loads, so each weak-inversion stage keeps I R / (n UT) over process and temperature, and offsets are blocked by coupling capacitors at every stage instead of being trimmed. The activity detector is an integrating one whose assert delay matches its hold, so the ring-down skew of the Q 10 tank is centred on the decoder's sampling window. And strong fields are met by damping the tank rather than by a gain step: a shunt across the tank divides its ring-down time as well as its amplitude, so two latched steps (about 2.2 and 5 times) keep the skew inside the decoder's window up to 1 Vpp. The steps engage at a threshold that is a PTAT multiple of the Schmitt trigger's hysteresis, and their state is the coarse field-strength code on `damp1` and `damp2`.
 
 The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below is from `signoff run signoff/kobwake.toml --release` on commit 523d5af, which ended in `SIGNOFF PASS`. kw_amp1, kw_amp2 and kw_schmitt are simulated from their extracted layouts in every testbench, and kw_bias and kw_detector from their schematics with estimated wire loads, so `signoff` prints the rows as met "on the schematic". The model row compares the Python model with the transistors, and the decoder rows are the logic simulation and the routed decoder.
+Every figure below is from `signoff run signoff/kobwake.toml` in the clean-clone run of `.ci/run` on commit f568dd5, which ended in `SIGNOFF PASS`. kw_amp1, kw_amp2 and kw_schmitt are simulated from their extracted layouts in every testbench, and kw_bias, kw_detector and kw_damp from their schematics with estimated wire loads. The wide-range rows are the project's own, beyond the specification, so `signoff` prints the rows as met "on the schematic". The model row compares the Python model with the transistors, and the decoder rows are the logic simulation and the routed decoder.
 
-| Row | Limit | tt | slow_cold | fast_hot | hot_low | Status |
-|---|---|---|---|---|---|---|
-| 16-chip burst at 1 mVpp, bit errors | 0 | 0 | 0 | 0 | 0 | met |
-| 4-chip burst at 1 mVpp, bit errors, 20 mismatch seeds at tt | 0 | 0 in every seed | | | | met |
-| First assertion of `wake`, carrier from enable | at most 100 us | 48.1 us | 66.0 us | 45.8 us | 50.2 us | met |
-| Two-stage gain at 125 kHz | at least 43 dB | 47.2 dB | 45.5 dB | 48.5 dB | 45.3 dB | met |
-| Upper -3 dB frequency | at least 500 kHz | 1072 kHz | 991 kHz | 1183 kHz | 1157 kHz | met |
-| Input-referred noise, 20 kHz to 1 MHz | at most 25 uVrms | 17.7 | 16.3 | 19.5 | 19.4 | met |
-| `wake` transitions in 2 ms with no carrier | 0 | 0 | 0 | 0 | 0 | met |
-| `wake` transitions in 0.5 ms, 20 mismatch seeds at tt | 0 | 0 in every seed | | | | met |
-| Active power at 1.8 V, IREF included | at most 90 uW | 61.0 uW | | | | met |
-| Powered-down current, 900 to 1000 us after `en` falls | at most 50 nA | 3.4 nA | | 11.3 nA (stretch, at most 1 uA) | | met |
-| 0.5 mVpp burst (stretch) | 0 | 0 | | | | met |
-| Model gain at 125 kHz against the transistors | at most 1 dB | 0.009 dB | 0.018 dB | 0.001 dB | 0.004 dB | met |
-| Decoder testbench failures | 0 | 0 | | | | met |
-| Decoder outputs unknown after reset | 0 | 0 | | | | met |
-| Routed decoder, worst setup and hold slack at the slow and fast corners | at least 0 ns | 48.83 and 0.21 ns | | | | met |
-| Routed decoder, violations after detailed routing | 0 | 0 | | | | met |
+| Row | Limit | tt | slow_cold | fast_hot | hot_low |
+|---|---|---|---|---|---|
+| 16-chip burst at 1 mVpp, bit errors | 0 | 0 | 0 | 0 | 0 |
+| 4-chip burst at 1 mVpp, bit errors, 20 mismatch seeds | 0 | 0 in every seed |  |  |  |
+| First assertion of `wake`, carrier from enable (us) | at most 100 | 48.1 | 69.4 | 38.0 | 54.0 |
+| Two-stage gain at 125 kHz (dB) | at least 43 | 47.06 | 45.54 | 48.35 | 44.93 |
+| Upper -3 dB frequency (kHz) | at least 500 | 976 | 882 | 1099 | 1086 |
+| Input-referred noise, 20 kHz to 1 MHz (uVrms) | at most 25 | 17.66 | 16.31 | 19.50 | 19.43 |
+| `wake` transitions in 2 ms with no carrier | 0 | 0 | 0 | 0 | 0 |
+| `wake` transitions in 0.5 ms, 20 mismatch seeds | 0 | 0 in every seed |  |  |  |
+| Active power at 1.8 V, IREF included (uW) | at most 90 | 63.5 |  |  |  |
+| Powered-down current, 20 to 100 us after `en` falls (nA) | at most 50 | 11.07 |  |  |  |
+| The same at fast_hot, stretch (nA) | at most 1000 |  |  | 18.9 |  |
+| 16-chip burst at 0.5 mVpp, stretch, bit errors | 0 | 0 |  |  |  |
+| Model gain at 125 kHz against the transistors (dB) | at most 1 | 0.028 | 0.029 | 0.031 | 0.012 |
+| Decoder testbench failures | 0 | 0 |  |  |  |
+| Decoder outputs unknown after reset | 0 | 0 |  |  |  |
+| Routed decoder, worst setup slack, slow and fast (ns) | at least 0 | 48.83 |  |  |  |
+| Routed decoder, worst hold slack, slow and fast (ns) | at least 0 | 0.21 |  |  |  |
+| Routed decoder, violations after detailed routing | 0 | 0 |  |  |  |
+| 8-chip burst at 1 Vpp, bit errors | 0 | 0 | 0 | 0 | 0 |
+| 8-chip burst at 1 Vpp, extra `wake` edges | 0 | 0 | 0 | 0 | 0 |
+| 8-chip burst at 10 mVpp, bit errors | 0 | 0 | 0 | 0 | 0 |
+| 8-chip burst at 10 mVpp, extra `wake` edges | 0 | 0 | 0 | 0 | 0 |
+| Damping steps engaged by the 1 mVpp burst | 0 | 0 | 0 | 0 | 0 |
+| Damping steps engaged in 2 ms with no carrier | 0 | 0 | 0 | 0 | 0 |
+| Step threshold, multiple of the Schmitt hysteresis | 3 to 5.5 | 4.63 | 3.78 | 5.20 | 5.14 |
+| Overdrive left when step 1 engages | at least 1.5 | 2.09 | 1.79 | 2.23 | 2.21 |
+| Overdrive left when step 2 engages | at least 1.5 | 2.00 | 1.67 | 2.19 | 2.17 |
+| Dwell from step 1 until step 2 may engage (us) | 15 to 60 | 34.1 | 44.0 | 25.9 | 21.6 |
+| Steps left after `en` is dropped and raised | 0 | 0 | 0 | 0 | 0 |
+| Antenna pins below vdd, 1 Vpp across the tank (V) | at least 0 | 0.27 | 0.39 | 0.13 | 0.13 |
+| Antenna pins above vss, 1 Vpp across the tank (V) | at least 0 | 0.46 | 0.20 | 0.71 | 0.36 |
 
-The 16-chip burst decodes without error from 0.5 to 4 mVpp at tt and slow_cold, 0.5 to 5 mVpp at fast_hot and 0.7 to 7 mVpp at hot_low on the noiseless transistors (`make decode-range`, drawn blocks extracted). The model, with the chain's own noise, decodes 16,000 bits without error from 0.6 to 4 mVpp at tt and from 0.85 to 3 mVpp at every corner, and saw no false wake in an hour of noise at any corner (`make records`). Above the range the tank's ring-down moves the falling edge of `wake` past the decoder's quarter bit.
+The 16-chip burst decodes without error from 1 mVpp to 1 Vpp at every corner on the noiseless transistors with the decoder, and from 0.5 mVpp at tt (`make decode-range`, drawn blocks extracted, `doc/decode_range_CORNER.csv`). The model, with the chain's own noise, decodes 16,000 bits without error @@ber@@ (`make records`), and saw no false wake and no damping step in an hour of noise at any corner. Under mismatch the hot_low corner is weaker than tt: the 4-chip burst failed in 5 of 20 seeds there, through stage 2's headroom (`make mismatch-hot-low`, `doc/mismatch_hot_low.csv`, see the error budget).
 
-`signoff/pending` is empty. The error budget is in `doc/error_budget.rst`, the crossings in `doc/crossings.rst`, the design review in `doc/design_review.rst`, and the failures met on the way in `doc/design_notes.rst`.
+`signoff/pending` is empty. The error budget, with the wide-range analysis, is in `doc/error_budget.rst`, the crossings in `doc/crossings.rst`, the design review in `doc/design_review.rst`, and the failures met on the way in `doc/design_notes.rst`.
 
 | kw_amp1 | kw_amp2 | kw_schmitt | kw_manchester, routed |
 |---|---|---|---|
@@ -61,13 +80,14 @@ The first command installs the Python packages and runs the 16-chip decode at tt
 | `make` | builds the decoder's cosimulation image (`build/rtl/kw_manchester_cosim.vvp`) and the layouts of the drawn blocks (`build/layout/CELL.gds`, from `layout/CELL.tcl` in Magic) |
 | `make decode` | the 16-chip decode at tt (`CORNER=tt`) on transistors with the decoder |
 | `make test` | pytest, then `signoff run` on every configuration, then `signoff/pending` |
-| `make decode-range` | the decodable input range at a corner, 0.5 to 10 mVpp, written to `doc/` |
+| `make -j 4 decode-range` | the decodable input range, 0.5 mVpp to 1 Vpp at three points a decade, at the four corners, written to `doc/` (about an hour and a half on 8 cores) |
+| `make mismatch-hot-low` | the 4-chip burst over 20 mismatch seeds at hot_low, written to `doc/` |
 | `make model-parameters` | the model's parameters at the four corners, from the block testbenches through `signoff sim` |
 | `make records` | the model's bit-error and false-wake records and its speed benchmark, written to `doc/` (about 20 minutes on 8 cores) |
 | `make datasheet-plots` | the datasheet's plots, from the last `signoff run signoff/kobwake.toml` and the model records |
 | `make layout-png` | the layout pictures in `doc/` |
 
-`.ci/run` checks the tools, installs the Python packages, and calls `make` and `make test`. On a clean clone of commit 1144074 with an empty HOME on 8 cores it took 19 min 7 s wall: 166 pytest cases passed, and all four configurations ended in `SIGNOFF PASS`, `signoff/kobwake.toml` with its three planted faults caught and `signoff/kw_schmitt.toml` with its planted layout fault caught. Most of that time is the transient testbenches, which run several times slower on the extracted blocks than on their schematics.
+`.ci/run` checks the tools, installs the Python packages, and calls `make` and `make test`. On a clean clone of commit f568dd5 with an empty HOME on 8 cores it took 30 min 5 s wall, with `make decode-range` and the model records running beside it at the lowest priority (the same run of the previous commit alone took 27 min 41 s): 204 pytest cases passed, and all four configurations ended in `SIGNOFF PASS`, `signoff/kobwake.toml` with its four planted faults caught and `signoff/kw_schmitt.toml` with its planted layout fault caught. Most of that time is the transient testbenches with the decoder, which run several times slower on the extracted blocks than on their schematics.
 
 The sign-off command `signoff` judges every row of the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
 
@@ -82,10 +102,10 @@ The project needs ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus
 | `circuit/` | one SPICE subcircuit a block, and the top level `kobwake.spice` |
 | `rtl/` | `kw_manchester.sv` and its d_cosim wrapper |
 | `tb/` | the decoder's self-checking testbench, its reset test, and the `logic` bench script |
-| `bench/` | ngspice testbenches (chain and block), the tank fixture, the waveform reader, the measurement script, and the crossing corners |
+| `bench/` | ngspice testbenches (chain and block, the shared burst of the decode testbenches), the tank fixture, the waveform reader, the measurement script, the decode-range and mismatch scripts, and the crossing corners |
 | `model/` | the Python model: equations, parameter file, record kernels, the `model` bench script and the long records |
 | `flow/` | the decoder's OpenROAD configuration, constraints and the `flow` bench script |
 | `layout/` | one Magic Tcl script a drawn block, and the picture script |
 | `signoff/` | `kobwake.toml`, the locked limits, `pending`, one analog configuration a drawn block, and `blocks/corners.toml`, the locked corners that those configurations include |
 | `tests/` | pytest for the measurement scripts, the model, the decoder and the flow, with `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | datasheet and its plot script, error budget, crossings, design review, design notes, decode ranges, model records, plots and layout pictures |
+| `doc/` | datasheet and its plot script, error budget, crossings, design review, design notes, decode ranges, mismatch and model records, plots and layout pictures |
