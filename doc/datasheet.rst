@@ -191,20 +191,30 @@ Operating conditions
      - kHz
    * - Input amplitude across the tank, decoded at every corner on the
        noiseless transistors
-     - 0.7
      - 1
-     - 4
+     -
+     - 1000
      - mVpp
    * - The same, with no error in 16,000 bits in the model with noise
      - 0.85
-     - 1
-     - 3
+     -
+     - 1000
      - mVpp
+   * - Absolute maximum input across the tank, off or enabled
+     -
+     -
+     - 1
+     - Vpp
    * - Decoder clock
      -
      - 1
      -
      - MHz
+
+At 1 Vpp across the tank both antenna pins stay at least 0.13 V inside the
+supply rails at every corner, with ``en`` low (the tank undamped) and with the
+steps engaged (pins testbench, see Electrical characteristics). Larger inputs
+were not simulated.
 
 IREF must come from a constant-gm reference built on the kit's high_po
 resistor, so that it is proportional to absolute temperature and inverse to
@@ -530,8 +540,9 @@ the output noise density of the corner's ``.noise`` testbench. Each file
 prints the parameters that the curve was drawn with beside it. Where no error
 was seen, the plot shows the 95 % upper bound of 1.9e-4 for 16,000 bits.
 
-The model's parameters below are those that the records used (``make
-model-parameters``, from the block testbenches at each corner).
+The model's parameters below are those of the records of commit 523d5af and
+were not tabulated again. The present records (commit f568dd5) print their
+own parameters, the damping ones included, at the head of each file.
 
 .. list-table::
    :header-rows: 1
@@ -633,28 +644,29 @@ trigger's input, drawn from that corner's noise density
      - 1 h
      - 0
      - below 3 per hour
-     - 4.60 mVrms
-     - 8.7e-18 per hour
+     - 4.45 mVrms
+     - 8.9e-19 per hour
    * - slow_cold
      - 1 h
      - 0
      - below 3 per hour
-     - 3.45 mVrms
-     - 7.2e-33 per hour
+     - 3.36 mVrms
+     - 1.1e-34 per hour
    * - fast_hot
      - 1 h
      - 0
      - below 3 per hour
-     - 6.03 mVrms
-     - 1.4e-11 per hour
+     - 5.88 mVrms
+     - 2.5e-12 per hour
    * - hot_low
      - 1 h
      - 0
      - below 3 per hour
-     - 4.14 mVrms
-     - 2.1e-34 per hour
+     - 3.94 mVrms
+     - 6.2e-38 per hour
 
-No wake was seen, so an hour of record bounds the rate below 3 per hour at
+No wake was seen and noise engaged no damping step at any corner, so an hour
+of record bounds the rate below 3 per hour at
 95 % confidence, and a tighter bound from the record alone would take a
 proportionally longer run. The record holds only the chain's own noise, and
 interference near 125 kHz is not modelled. Rice's rate of upward crossings of

@@ -102,7 +102,7 @@ def ber_plot(documents, output):
 # wake and the decoded bits over the 16-chip burst
 
 def burst_plot(run, output):
-    columns = ("time", "v(wake)", "v(data)", "v(valid)", "v(env)")
+    columns = ("time", "v(wake)", "v(data)", "v(valid)", "v(env)", "v(damp1)", "v(damp2)")
     record = waveform.read(run / "spec" / "decode" / "tt" / "decode.dat", columns, 2.35e-3)
     time_us = record["time"] * 1e6
     figure, rows = plt.subplots(4, 1, figsize=(6.0, 4.0), sharex=True)
