@@ -190,7 +190,7 @@ Operating conditions
      -
      - kHz
    * - Input amplitude across the tank, decoded at every corner on the
-       noiseless transistors
+       noiseless transistors in the sign-off rows (1, 10 and 1000 mVpp)
      - 1
      -
      - 1000
@@ -494,39 +494,36 @@ headroom (``make mismatch-hot-low``, see the error budget).
 Decodable input range
 ---------------------
 
-A 16-chip burst decodes without error on the transistors, with the decoder,
-over the ranges below (``make decode-range``, noiseless transient, drawn
-blocks extracted, ``doc/decode_range_CORNER.csv``). Above the range the tank's
-ring-down moves the falling edge of ``wake`` past the decoder's quarter-bit
-window and bits come out wrong. Larger inputs need a gain step, which is not
-part of this receiver.
+Below about 2 mVpp no damping step engages and the range is set by the
+overdrive and the undamped ring-down, as before. Above it kw_damp shortens
+the ring-down, and the analysis in the error budget (Wide range) bounds the
+skew of ``wake`` at 46 us or less against the decoder's 59.5 us from the low
+edge up to 1 Vpp at every corner. On the transistors with the decoder the
+sign-off rows decode without error at 1 mVpp (16-chip burst), 10 mVpp and
+1 Vpp (8-chip burst) at every corner and at 0.5 mVpp at tt (CI run of commit
+f568dd5). The model with noise decodes 16,000 bits without error over the
+ranges below (``make records``, ``doc/ber_CORNER.csv``).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Transistors, noiseless
      - Model with noise, no error in 16,000 bits
    * - tt
-     - 0.5 to 4 mVpp
-     - 0.6 to 4 mVpp
+     - 0.6 mVpp to 1 Vpp
    * - slow_cold
-     - 0.5 to 4 mVpp
-     - 0.7 to 4 mVpp
+     - 0.7 mVpp to 1 Vpp
    * - fast_hot
-     - 0.5 to 5 mVpp
-     - 0.6 to 3 mVpp
+     - 0.6 mVpp to 1 Vpp
    * - hot_low
-     - 0.7 to 7 mVpp
-     - 0.85 to 5 mVpp
+     - 0.85 mVpp to 1 Vpp
 
-The transistor sweep steps through 0.5, 0.7, 1, 1.5, 2, 3, 4, 5, 7 and
-10 mVpp, and the model through 0.3 to 10 mVpp in 16 steps. The transistor
-testbenches are noiseless and the model adds the chain's noise, so the model
-needs a little more signal at the bottom of the range. At the top it agrees at
-tt and slow_cold and stops one or two steps earlier at fast_hot and hot_low,
-where the noise adds jitter to a ring-down skew that is already near the
-quarter bit.
+The transistor sweep ``make decode-range`` (8-chip burst, 0.5 mVpp to 1 Vpp
+at three points a decade, four corners) was started on commit f568dd5 and
+stopped before it finished; ``doc/decode_range_CORNER.csv`` holds the points
+that finished. The model's chain is linear, so at large inputs it does not show
+the saturation of the stages, which moves the engagement of step 2 at hot_low
+above the linear estimate.
 
 Bit-error rate
 --------------
@@ -534,7 +531,7 @@ Bit-error rate
 .. image:: ber.png
 
 The bit-error rate is a record of the model (``make records``,
-``doc/ber_CORNER.csv``). At each amplitude 1000 random bursts of a lock bit
+``doc/ber_CORNER.csv``, 0.3 mVpp to 1 Vpp in 28 points). At each amplitude 1000 random bursts of a lock bit
 and 16 data bits are decoded, with Gaussian noise drawn with a fixed seed from
 the output noise density of the corner's ``.noise`` testbench. Each file
 prints the parameters that the curve was drawn with beside it. Where no error
