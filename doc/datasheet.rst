@@ -518,10 +518,15 @@ ranges below (``make records``, ``doc/ber_CORNER.csv``).
    * - hot_low
      - 0.85 mVpp to 1 Vpp
 
-The transistor sweep ``make decode-range`` (8-chip burst, 0.5 mVpp to 1 Vpp
-at three points a decade, four corners) was started on commit f568dd5 and
-stopped before it finished; ``doc/decode_range_CORNER.csv`` holds the points
-that finished. The model's chain is linear, so at large inputs it does not show
+The transistor sweep ``make decode-range`` on commit f568dd5 (8-chip burst,
+0.5 mVpp to 1 Vpp at three points a decade, ``doc/decode_range_CORNER.csv``)
+decoded every point from 2 mVpp to 1 Vpp without a bit error at every corner.
+Two points made two extra ``wake`` edges each and count as failures: 2 mVpp at
+slow_cold (step 1 engaging) and 50 mVpp at fast_hot. Their cause was not
+examined. The 0.5 and 1 mVpp points of the sweep gave no measurement and were
+not examined either, and 1 mVpp is covered by the decode rows above.
+
+The model's chain is linear, so at large inputs it does not show
 the saturation of the stages, which moves the engagement of step 2 at hot_low
 above the linear estimate.
 

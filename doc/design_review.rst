@@ -264,7 +264,7 @@ and documents, with further runs on the extracted blocks.
      - decode_strong and decode_mid at every corner; damp (threshold,
        overdrive after each step, dwell, reset); quiet and decode (no step
        engaged); pins at 1 Vpp; ``make decode-range`` to 1 Vpp at every
-       corner, started on commit f568dd5 and not finished
+       corner on commit f568dd5, with two points of extra ``wake`` edges open
    * - M4
      - The detector's hold capacitor was one 31.5 um MIM plate, beyond the
        30 um that the kit's generator draws, so a drawn detector could not
