@@ -20,26 +20,40 @@ def amplitude(level):
     return f"{level * AMPERES_PER_MVPP:.6g}"
 
 
-def outcome(folder):
+# signoff sim says one line a run, "BENCH CORNER amplitude=VALUE: figures or
+# the reason it failed", which is the only record of a time-out
+def said_by_signoff(text, corner):
+    pattern = re.compile(rf"^{BENCH} {re.escape(corner)} amplitude=(\S+): (.+)$")
+    said = {}
+    for line in text.splitlines():
+        found = pattern.match(line.strip())
+        if found:
+            said[found.group(1)] = found.group(2).split("; see ")[0].strip()
+    return said
+
+
+def outcome(folder, said=None):
     post = folder / "post.log"
     run = folder / "run.log"
-    if post.exists():
-        text = post.read_text()
-        found = FIGURE.search(text)
-        extra = EXTRA.search(text)
-        steps = STEPS.search(text)
-        if found and extra and steps:
-            errors, edges, engaged = int(found.group(1)), int(extra.group(1)), int(steps.group(1))
-            if edges != 0:
-                return errors, engaged, f"{edges:+d} wake edges against the envelope"
-            return errors, engaged, "decoded" if errors == 0 else "bit errors"
-        return None, None, text.strip().splitlines()[-1] if text.strip() else "measurement printed nothing"
+    text = post.read_text() if post.exists() else ""
+    found = FIGURE.search(text)
+    extra = EXTRA.search(text)
+    steps = STEPS.search(text)
+    if found and extra and steps:
+        errors, edges, engaged = int(found.group(1)), int(extra.group(1)), int(steps.group(1))
+        if edges != 0:
+            return errors, engaged, f"{edges:+d} wake edges against the envelope"
+        return errors, engaged, "decoded" if errors == 0 else "bit errors"
+    if said:
+        return None, None, "failed: " + said
+    if text.strip():
+        return None, None, "failed: " + text.strip().splitlines()[-1]
     if run.exists():
         for line in run.read_text().splitlines():
             if "Error" in line:
-                return None, None, "run voided: " + line.strip()
-        return None, None, "run gave no measurement"
-    return None, None, "no run folder"
+                return None, None, "failed: run voided: " + line.strip()
+        return None, None, "failed: the run stopped with no figure and no reason from signoff"
+    return None, None, "failed: no run folder"
 
 
 def blank(value):
@@ -70,15 +84,21 @@ def main():
     values = ",".join(amplitude(level) for level in levels)
 
     # a level that does not decode makes signoff sim exit non-zero, so each
-    # level is read back from its own run folder instead
+    # level is read back from its own run folder and from what signoff said
+    said_file = out / "signoff_sim.log"
     if not options.reuse:
-        subprocess.run(["signoff", "sim", CONFIG, BENCH, "--corner", options.corner, "-j", options.jobs,
-                        "--at", f"amplitude={values}", "--out", str(out)])
+        out.mkdir(parents=True, exist_ok=True)
+        finished = subprocess.run(["signoff", "sim", CONFIG, BENCH, "--corner", options.corner, "-j", options.jobs,
+                                   "--at", f"amplitude={values}", "--out", str(out)],
+                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        print(finished.stdout, end="")
+        said_file.write_text(finished.stdout)
+    said = said_by_signoff(said_file.read_text() if said_file.exists() else "", options.corner)
 
     rows = []
     for level in levels:
         folder = out / "spec" / BENCH / f"{options.corner}_amplitude_{amplitude(level)}"
-        errors, engaged, status = outcome(folder)
+        errors, engaged, status = outcome(folder, said.get(amplitude(level)))
         rows.append((level, errors, engaged, status))
 
     with open(options.output, "w") as stream:
@@ -92,7 +112,9 @@ def main():
     if not decoded:
         print(f"decode_range: nothing decoded at {options.corner}", file=sys.stderr)
         return 1
-    print(f"decode_range: {options.corner} decodes from {min(decoded):g} to {max(decoded):g} mVpp in this sweep; {options.output}")
+    failed = [f"{level:g}" for level, _, _, status in rows if status != "decoded"]
+    print(f"decode_range: {options.corner} decodes from {min(decoded):g} to {max(decoded):g} mVpp in this sweep"
+          f"{', fails at ' + ', '.join(failed) + ' mVpp' if failed else ''}; {options.output}")
     return 0
 
 
