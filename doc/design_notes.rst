@@ -536,6 +536,30 @@ the area, gives the old plate's value at tt and within 0.3 percent at the
 capacitor corners. The detector testbench gives the same assert delay at every
 corner and a hold within 0.05 us of the old one.
 
+Wake latch flipped in the range sweep
+-------------------------------------
+
+The decodable-range sweep of commit f568dd5 gave two extra ``wake`` edges at
+2 mVpp at slow_cold and at 50 mVpp at fast_hot. Both points were run again on
+that circuit with the detector's nodes saved (decode_strong testbench, drawn
+blocks extracted). At slow_cold ``wake`` fell from 1.62 V to 0.06 V in one
+2 ns time step at 1008.9 us, with ``hold`` at 0.56 V, between the assert and
+release levels, and rose again 0.25 us later when ``hold`` crossed the assert
+level. At fast_hot ``wake`` set at 989.2 us with ``hold`` at 0.92 V, far
+above the 0.43 V assert level, and released 2.5 us later when ``hold``
+reached the release level. Nothing drove the latch either time, and its node
+rang from step to step afterwards, so these are the numerical flips of a
+latch of small nodes already seen in the damping steps (Step latch set by a
+solver step) and at L5.
+
+The cross-coupled NOR latch was replaced by the same remedy: the state sits on
+a 0.45 pF MIM unit kept by a weak inverter (0.42/8 and 0.42/16), set by a
+1/0.5 pfet from the buffered assert comparator and cleared by 1/0.5 nfets from
+the release comparator and ``settle``. No device but those three can move the
+node by a volt in one step. The detector testbench gives the same assert
+delay and hold to within 0.05 us at the four corners, and both points of the
+sweep then decoded with exactly the envelope's six ``wake`` edges.
+
 Known hazards
 -------------
 
