@@ -542,9 +542,11 @@ the output noise density of the corner's ``.noise`` testbench. Each file
 prints the parameters that the curve was drawn with beside it. Where no error
 was seen, the plot shows the 95 % upper bound of 1.9e-4 for 16,000 bits.
 
-The model's parameters below are those of the records of commit 523d5af and
-were not tabulated again. The present records (commit f568dd5) print their
-own parameters, the damping ones included, at the head of each file.
+The model's parameters below are those that the records of commit f568dd5
+print at the head of each file (``make records``; the offset is the mean of
+the two trips). The records of commit 523d5af, before kw_damp, put stage 2's
+pole at 5.46 MHz at tt; why it fell to 3.07 MHz was not examined, and the
+chain gain at 125 kHz moved by 0.07 dB.
 
 .. list-table::
    :header-rows: 1
@@ -570,55 +572,75 @@ own parameters, the damping ones included, at the head of each file.
      - 1.38
      - 1.31
    * - Stage 2 gain, mid-band (dB)
-     - 24.24
-     - 23.23
-     - 24.68
-     - 22.45
+     - 24.16
+     - 23.30
+     - 24.61
+     - 22.10
    * - Stage 2 high-pass corner (Hz)
-     - 2297
-     - 1930
-     - 2747
-     - 2733
+     - 2270
+     - 1907
+     - 2715
+     - 2706
    * - Stage 2 pole (MHz)
-     - 5.46
-     - 4.91
-     - 6.13
-     - 7.26
+     - 3.07
+     - 2.56
+     - 3.77
+     - 4.71
    * - Chain gain at 125 kHz with the tank (dB)
-     - 47.16
-     - 45.50
-     - 48.46
-     - 45.30
+     - 47.09
+     - 45.57
+     - 48.38
+     - 44.94
    * - Input noise, 20 kHz to 1 MHz (uVrms)
      - 17.65
      - 16.30
      - 19.49
      - 19.43
    * - Schmitt upper and lower trip (mV)
-     - 50.9, -47.7
-     - 47.7, -44.3
-     - 58.4, -55.4
-     - 58.4, -56.1
+     - 50.1, -48.4
+     - 47.5, -44.7
+     - 58.0, -55.3
+     - 57.8, -55.9
    * - Schmitt offset (mV)
-     - 1.57
-     - 1.71
-     - 1.50
-     - 1.16
+     - 0.86
+     - 1.39
+     - 1.36
+     - 0.95
    * - Detector recharge and discharge (V/us)
      - 0.0461, 0.311
-     - 0.0292, 0.197
-     - 0.0743, 0.490
-     - 0.0739, 0.494
+     - 0.0292, 0.196
+     - 0.0745, 0.493
+     - 0.0741, 0.495
    * - Detector pulse (us)
      - 1.32
      - 1.56
-     - 1.24
+     - 1.25
      - 1.16
    * - Detector assert and release levels (V)
-     - 0.469, 0.822
-     - 0.478, 0.660
-     - 0.433, 1.090
-     - 0.373, 0.813
+     - 0.471, 0.822
+     - 0.475, 0.660
+     - 0.438, 1.089
+     - 0.370, 0.815
+   * - Damping threshold at the Schmitt pins (mV)
+     - 220
+     - 168
+     - 295
+     - 289
+   * - Damping dwell (us)
+     - 34.1
+     - 44.0
+     - 25.9
+     - 21.6
+   * - Step 1: shunt (kOhm), k, tau (us)
+     - 30.4, 2.21, 11.5
+     - 33.3, 2.11, 12.1
+     - 27.7, 2.33, 10.9
+     - 27.7, 2.33, 10.9
+   * - Step 2: shunt (kOhm), k, tau (us)
+     - 8.92, 5.14, 4.96
+     - 9.77, 4.78, 5.33
+     - 8.15, 5.53, 4.61
+     - 8.16, 5.52, 4.61
 
 The stages are fitted to their own testbenches, extracted, within 0.36 dB
 between 1 kHz and 5 MHz at every corner. The trip points come from the

@@ -560,6 +560,25 @@ node by a volt in one step. The detector testbench gives the same assert
 delay and hold to within 0.05 us at the four corners, and both points of the
 sweep then decoded with exactly the envelope's six ``wake`` edges.
 
+CI over its half-hour
+---------------------
+
+The CI run of commit 103bb79 took 31 min 54 s on 8 cores, over the half hour
+that the project allows. Most of it is the transient decodes, and in those the
+decoder's 1 MHz bench clock set two breakpoints a period with its pulse
+source, where the solver restarts with small steps, on top of the steps its
+5 ns edges need anyway.
+
+The clock is now a smooth source, ``0.5*vdd*(1+tanh(70*sin(2*pi*f*t)))``,
+with the same 5 ns edges (10 to 90 %), the same 1 kOhm and 10 fF behind it,
+and its rising edges at 0.25 us past each microsecond. It sets no
+breakpoints. The decode_strong testbench at tt (drawn blocks extracted, run
+beside others on a loaded machine) took 358 s with the pulse clock and 272 s
+with the smooth one, with 0 bit errors, no extra ``wake`` edge and the same
+two damping steps in both, and the first ``wake`` within 2.5 us. The
+mismatch testbench gates the same clock on at 450 us while it is low, so the
+quiet window still costs no clock edges.
+
 Known hazards
 -------------
 
