@@ -38,7 +38,7 @@ decode: $(COSIM) $(LAYOUTS)
 decode-range: $(RANGE_TARGETS)
 
 $(RANGE_TARGETS): decode-range-%: $(COSIM) $(LAYOUTS)
-	$(PYTHON) bench/decode_range.py --corner $* --alone 0.5,1 --output doc/decode_range_$*.csv
+	$(PYTHON) bench/decode_range.py --corner $* --alone 0.5,1,2 --output doc/decode_range_$*.csv
 
 # the 4-chip mismatch burst over 20 seeds at hot_low, outside CI (about 4 CPU minutes a seed)
 mismatch-hot-low: $(COSIM) $(LAYOUTS)

@@ -518,13 +518,17 @@ ranges below (``make records``, ``doc/ber_CORNER.csv``).
    * - hot_low
      - 0.85 mVpp to 1 Vpp
 
-The transistor sweep ``make decode-range`` on commit f568dd5 (8-chip burst,
-0.5 mVpp to 1 Vpp at three points a decade, ``doc/decode_range_CORNER.csv``)
-decoded every point from 2 mVpp to 1 Vpp without a bit error at every corner.
-Two points made two extra ``wake`` edges each and count as failures: 2 mVpp at
-slow_cold (step 1 engaging) and 50 mVpp at fast_hot. Their cause was not
-examined. The 0.5 and 1 mVpp points of the sweep gave no measurement and were
-not examined either, and 1 mVpp is covered by the decode rows above.
+The transistor sweep ``make decode-range`` on commit 4913b6b (8-chip burst,
+0.5 mVpp to 1 Vpp at three points a decade, drawn blocks extracted, the
+others from their schematics, ``doc/decode_range_CORNER.csv``) decoded every
+point from 1 mVpp to 1 Vpp without a bit error and with exactly the keying
+envelope's ``wake`` edges at every corner, and 0.5 mVpp at tt, slow_cold and
+fast_hot. The one failure is 0.5 mVpp at hot_low, where ``valid`` never
+strobes; the specification asks for 0.5 mVpp at tt only. The 0.5, 1 and
+2 mVpp points, which cost the most solver time, ran alone after the others,
+one a core. These runs have no mismatch. Over mismatch seeds the chain is
+weaker at hot_low and slow_cold (design notes, Gain and damping over
+mismatch seeds), which this sweep does not show.
 
 The model's chain is linear, so at large inputs it does not show
 the saturation of the stages, which moves the engagement of step 2 at hot_low

@@ -572,12 +572,44 @@ source, where the solver restarts with small steps, on top of the steps its
 The clock is now a smooth source, ``0.5*vdd*(1+tanh(70*sin(2*pi*f*t)))``,
 with the same 5 ns edges (10 to 90 %), the same 1 kOhm and 10 fF behind it,
 and its rising edges at 0.25 us past each microsecond. It sets no
-breakpoints. The decode_strong testbench at tt (drawn blocks extracted, run
-beside others on a loaded machine) took 358 s with the pulse clock and 272 s
+breakpoints. The decode_strong testbench at 1 Vpp and tt (drawn blocks
+extracted, run beside others on a loaded machine) took 358 s with the pulse clock and 272 s
 with the smooth one, with 0 bit errors, no extra ``wake`` edge and the same
-two damping steps in both, and the first ``wake`` within 2.5 us. The
+two damping steps in both, and the first ``wake`` within 2.5 us. At 10 mVpp,
+the costliest level, the same testbench at tt took 1002 s of CPU with the
+pulse clock and 902 s with the smooth one (the two side by side beside the
+range sweep, 0 bit errors, no extra edge, two steps, first ``wake`` at 241.5
+and 244.5 us). The
 mismatch testbench gates the same clock on at 450 us while it is low, so the
 quiet window still costs no clock edges.
+
+Gain and damping over mismatch seeds
+------------------------------------
+
+An operating-point probe of the whole chain over 20 mismatch seeds (the ac
+testbench's state 100 us after the supply comes up, gain at 125 kHz, drawn
+blocks extracted, commit 4913b6b, run by hand outside CI) gave 45.9 to
+47.7 dB at tt but 36.4 to 46.3 dB at slow_cold. In 7 of 20 slow_cold seeds
+damping step 1 was already engaged with no carrier, which costs about
+6.5 dB; the other 13 gave 42.1 to 46.2 dB, one of them under 43.
+
+A transient of one of those seeds from power-up showed the cause. At -40 C,
+ss and 1.62 V the settle switches of stage 2 (0.42/0.15 nfet and 0.84/0.15
+pfet as a transmission gate at vcm, 0.74 to 0.79 V) barely conduct, with
+body effect on both, so they do not hold the gates at vcm while stage 1
+starts: at 15 us gp and gn sat 0.21 V above vcm, and at 30 us 85 mV apart.
+Stage 2 turns that into a 1 V output imbalance, which kw_damp reads as a
+strong carrier, and step 1 latched as settle fell. The gates reach vcm only
+after about 400 us, through the 8 Mohm bias resistors.
+
+At hot_low the same probe gave stage 2's pair 0.08 to 0.25 V of drain
+headroom over the seeds (1.20 to 1.36 V load drop), and its gain falls
+steeply below about 0.14 V. The bench's host reference mirror alone spreads
+the reference current by 3.9 % (one sigma) there.
+
+Neither is mended yet: the settle switches want devices that conduct at
+mid-rail at the cold corner, and stage 2 wants headroom that holds over its
+tail current's spread; both go with the rows that run gain over the seeds.
 
 Known hazards
 -------------

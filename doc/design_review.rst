@@ -176,7 +176,11 @@ testbenches and of further runs at tt, slow_cold, fast_hot and at 125 C on
      - moderate
      - See the design notes for the cause. ``make decode-range`` counts the
        edges of ``wake`` against those of the keying envelope and fails a
-       point on any extra edge.
+       point on any extra edge. Two more such flips in the range sweep of
+       commit f568dd5 were traced to the detector's cross-coupled wake latch,
+       whose state now sits on a 0.45 pF capacitor that only its set and
+       reset devices move (design notes, Wake latch flipped in the range
+       sweep); the sweep of commit 4913b6b shows no extra edge at any point.
      - ``make decode-range`` at every corner, decode (extra_wake_edges)
    * - L6
      - The power testbench read the off current from a cold start. After
@@ -264,7 +268,10 @@ and documents, with further runs on the extracted blocks.
      - decode_strong and decode_mid at every corner; damp (threshold,
        overdrive after each step, dwell, reset); quiet and decode (no step
        engaged); pins at 1 Vpp; ``make decode-range`` to 1 Vpp at every
-       corner on commit f568dd5, with two points of extra ``wake`` edges open
+       corner on commit 4913b6b: every point from 1 mVpp to 1 Vpp decoded
+       with no extra ``wake`` edge at every corner, 0.5 mVpp at tt,
+       slow_cold and fast_hot, and 0.5 mVpp at hot_low failed (no strobe of
+       ``valid``), beyond the specification's 0.5 mVpp at tt
    * - M4
      - The detector's hold capacitor was one 31.5 um MIM plate, beyond the
        30 um that the kit's generator draws, so a drawn detector could not

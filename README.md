@@ -57,7 +57,7 @@ Every figure below is from `signoff run signoff/kobwake.toml` in the clean-clone
 | Antenna pins below vdd, 1 Vpp across the tank (V) | at least 0 | 0.27 | 0.39 | 0.13 | 0.13 |
 | Antenna pins above vss, 1 Vpp across the tank (V) | at least 0 | 0.46 | 0.20 | 0.71 | 0.36 |
 
-In that run the receiver decodes without error at every corner at 1 mVpp (16-chip burst), 10 mVpp and 1 Vpp (8-chip burst), and at 0.5 mVpp at tt, on the noiseless transistors with the decoder. The sweep `make decode-range` on commit f568dd5 (8-chip burst, 0.5 mVpp to 1 Vpp at three points a decade, `doc/decode_range_CORNER.csv`) decoded every point from 2 mVpp to 1 Vpp without a bit error at every corner, with two misses that stay open: two extra `wake` edges at 2 mVpp at slow_cold and at 50 mVpp at fast_hot, near a step's engagement. Its 0.5 and 1 mVpp points gave no measurement in that sweep and were not examined. The model, with the chain's own noise, decodes 16,000 bits without error from 0.6 mVpp at tt and fast_hot, 0.7 mVpp at slow_cold and 0.85 mVpp at hot_low up to 1 Vpp at every corner(`make records`), and saw no false wake and no damping step in an hour of noise at any corner. Under mismatch the hot_low corner is weaker than tt: the 4-chip burst failed in 5 of 20 seeds there, through stage 2's headroom (`make mismatch-hot-low`, `doc/mismatch_hot_low.csv`, see the error budget).
+In that run the receiver decodes without error at every corner at 1 mVpp (16-chip burst), 10 mVpp and 1 Vpp (8-chip burst), and at 0.5 mVpp at tt, on the noiseless transistors with the decoder. The sweep `make decode-range` on commit 4913b6b (8-chip burst, 0.5 mVpp to 1 Vpp at three points a decade, `doc/decode_range_CORNER.csv`) decoded every point from 1 mVpp to 1 Vpp without a bit error and with exactly the keying envelope's `wake` edges at every corner, and 0.5 mVpp at tt, slow_cold and fast_hot; 0.5 mVpp at hot_low failed (`valid` never strobes). The model, with the chain's own noise, decodes 16,000 bits without error from 0.6 mVpp at tt and fast_hot, 0.7 mVpp at slow_cold and 0.85 mVpp at hot_low up to 1 Vpp at every corner(`make records`), and saw no false wake and no damping step in an hour of noise at any corner. Under mismatch the hot_low corner is weaker than tt: the 4-chip burst failed in 5 of 20 seeds there, through stage 2's headroom (`make mismatch-hot-low`, `doc/mismatch_hot_low.csv`, see the error budget), and an operating-point probe over 20 seeds at slow_cold, run by hand, found damping step 1 engaged at power-up with no carrier in 7 seeds, through stage 2's settle switches (`doc/design_notes.rst`, Gain and damping over mismatch seeds). Neither is mended yet, and no sign-off row runs gain over seeds.
 
 `signoff/pending` is empty. The error budget, with the wide-range analysis, is in `doc/error_budget.rst`, the crossings in `doc/crossings.rst`, the design review in `doc/design_review.rst`, and the failures met on the way in `doc/design_notes.rst`.
 
@@ -80,7 +80,7 @@ The first command installs the Python packages and runs the 16-chip decode at tt
 | `make` | builds the decoder's cosimulation image (`build/rtl/kw_manchester_cosim.vvp`) and the layouts of the drawn blocks (`build/layout/CELL.gds`, from `layout/CELL.tcl` in Magic) |
 | `make decode` | the 16-chip decode at tt (`CORNER=tt`) on transistors with the decoder |
 | `make test` | pytest, then `signoff run` on every configuration, then `signoff/pending` |
-| `make -j 4 decode-range` | the decodable input range, 0.5 mVpp to 1 Vpp at three points a decade, at the four corners, written to `doc/` (about an hour and a half on 8 cores) |
+| `make -j 4 decode-range` | the decodable input range, 0.5 mVpp to 1 Vpp at three points a decade, at the four corners, written to `doc/`; the 0.5, 1 and 2 mVpp points run alone after the others (about two hours on 8 cores) |
 | `make mismatch-hot-low` | the 4-chip burst over 20 mismatch seeds at hot_low, written to `doc/` |
 | `make model-parameters` | the model's parameters at the four corners, from the block testbenches through `signoff sim` |
 | `make records` | the model's bit-error and false-wake records and its speed benchmark, written to `doc/` (about 20 minutes on 8 cores) |
