@@ -583,6 +583,21 @@ and 244.5 us). The
 mismatch testbench gates the same clock on at 450 us while it is low, so the
 quiet window still costs no clock edges.
 
+That was not enough. The CI run of commit 7d89e01, stopped by hand after
+58 minutes with the decode_strong and decode_mid testbenches still running,
+had every row it had finished met, but the transient decodes ran far slower
+than in the earlier runs, each beside seven others on the 8 cores. Their log
+names the larger cause: with the decoder's bridge in the circuit, ngspice
+cuts the truncation-error tolerance trtol from its default 7 to 1 for the
+whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), so every
+analog node is stepped seven times more finely than in the benches without
+the decoder. The decode testbenches now set ``xtrtol=7``, ngspice's own
+default and the setting of every other transient bench here. At 10 mVpp and
+tt (decode_strong testbench, drawn blocks extracted, run by hand beside the
+CI run) that took 303 s of CPU against 902 s, with 8795 time points against
+30274, the same 0 bit errors, no extra ``wake`` edge and two steps, and the
+first ``wake`` 8 us, one carrier period, earlier (236.5 against 244.5 us).
+
 Gain and damping over mismatch seeds
 ------------------------------------
 
