@@ -14,10 +14,6 @@ venv env 0 pwl(0 0 225u 0 226u 1 350u 1 351u 0 475u 0 476u 1 725u 1 726u 0
 .tran 50n 2.35m 0 100n
 .control
 set num_threads=1
-* the decoder's bridge makes ngspice cut trtol from 7 to 1 for the whole
-* circuit; 7, its default and that of the benches without the decoder, takes
-* a third of the time points (see the design notes, CI over its half-hour)
-set xtrtol=7
 save v(wake) v(data) v(valid) v(env) v(damp1) v(damp2)
 run
 set wr_singlescale

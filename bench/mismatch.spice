@@ -33,10 +33,6 @@ xdecoder clk en wake data valid kw_decoder_bridge
 .tran 50n 1.1m 0 100n
 .control
 set num_threads=1
-* the decoder's bridge makes ngspice cut trtol from 7 to 1 for the whole
-* circuit; 7, its default and that of the benches without the decoder, takes
-* a third of the time points (see the design notes, CI over its half-hour)
-set xtrtol=7
 save v(wake) v(data) v(valid) v(xdut.a2p) v(xdut.a2n)
 run
 let schm = v(xdut.a2p) - v(xdut.a2n)

@@ -584,19 +584,29 @@ mismatch testbench gates the same clock on at 450 us while it is low, so the
 quiet window still costs no clock edges.
 
 That was not enough. The CI run of commit 7d89e01, stopped by hand after
-58 minutes with the decode_strong and decode_mid testbenches still running,
+about an hour with the decode_strong and decode_mid testbenches still running,
 had every row it had finished met, but the transient decodes ran far slower
 than in the earlier runs, each beside seven others on the 8 cores. Their log
 names the larger cause: with the decoder's bridge in the circuit, ngspice
 cuts the truncation-error tolerance trtol from its default 7 to 1 for the
 whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), so every
 analog node is stepped seven times more finely than in the benches without
-the decoder. The decode testbenches now set ``xtrtol=7``, ngspice's own
-default and the setting of every other transient bench here. At 10 mVpp and
-tt (decode_strong testbench, drawn blocks extracted, run by hand beside the
-CI run) that took 303 s of CPU against 902 s, with 8795 time points against
-30274, the same 0 bit errors, no extra ``wake`` edge and two steps, and the
-first ``wake`` 8 us, one carrier period, earlier (236.5 against 244.5 us).
+the decoder. Setting ``xtrtol=7`` in the decode testbenches, ngspice's own
+default, took a third of the CPU time at 10 mVpp and tt (decode_strong
+testbench, drawn blocks extracted, by hand: 303 s against 902 s, 8795 time
+points against 30274, same bits, edges and steps, first ``wake`` 8 us
+earlier). The CI run of that change (commit bb74289, clean clone, empty
+HOME) took about 35 minutes and failed: decode_mid at slow_cold gave two
+extra ``wake`` edges, and the 16-chip decode at 1 mVpp and fast_hot, which
+no row judges, gave two as well (``wake`` fell for 5.4 us at 1212.1 us, in
+the middle of a two-chip carrier). With trtol 1 neither gave an extra edge:
+10 mVpp at slow_cold in the range sweep of commit 4913b6b, and the 1 mVpp
+decode at fast_hot in the stopped CI run of commit 7d89e01. The coarser
+steps therefore change what the detector does at those points, either by a
+numerical flip or because the points sit close to a packet that the
+detector misses at low overdrive; it was not examined further. The
+testbenches are back at ngspice's trtol of 1, and CI's half hour stays
+unmet: the decode testbenches have to become cheaper in another way.
 
 Gain and damping over mismatch seeds
 ------------------------------------
@@ -622,9 +632,17 @@ headroom over the seeds (1.20 to 1.36 V load drop), and its gain falls
 steeply below about 0.14 V. The bench's host reference mirror alone spreads
 the reference current by 3.9 % (one sigma) there.
 
-Neither is mended yet: the settle switches want devices that conduct at
-mid-rail at the cold corner, and stage 2 wants headroom that holds over its
-tail current's spread; both go with the rows that run gain over the seeds.
+Neither is mended yet. With the four gate switches of kw_amp2 changed to
+the kit's low-vt devices (nfet 0.42/0.15, pfet 0.55/0.35) in a copy of the
+extracted netlist, the same probe gave 43.96 to 46.59 dB at slow_cold with no
+step engaged in any of the 20 seeds, but still 34.5 to 46.3 dB at hot_low,
+where 11 seeds fell under 43 dB through the headroom. The switch change wants
+kw_amp2 drawn again with them, and stage 2 wants headroom that holds over
+its tail current's spread; both go with the rows that run gain over the
+seeds. The probe also showed kw_bias's 6/0.15 series switch outside the
+kit's model checks at ff and 125 C (mobility negative at that temperature
+in its bin), which the sign-off runs do not report because they skip the
+model checks.
 
 Known hazards
 -------------

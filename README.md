@@ -21,7 +21,7 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below is from `signoff run signoff/kobwake.toml` in the clean-clone run of `.ci/run` on commit f568dd5, which ended in `SIGNOFF PASS`. kw_amp1, kw_amp2 and kw_schmitt are simulated from their extracted layouts in every testbench, and kw_bias, kw_detector and kw_damp from their schematics with estimated wire loads. The wide-range rows are the project's own, beyond the specification, so `signoff` prints the rows as met "on the schematic". The model row compares the Python model with the transistors, and the decoder rows are the logic simulation and the routed decoder.
+Every figure below is from `signoff run signoff/kobwake.toml` in the clean-clone run of `.ci/run` on commit f568dd5, which ended in `SIGNOFF PASS`. kw_amp1, kw_amp2 and kw_schmitt are simulated from their extracted layouts in every testbench, and kw_bias, kw_detector and kw_damp from their schematics with estimated wire loads. The wide-range rows are the project's own, beyond the specification, so `signoff` prints the rows as met "on the schematic". The model row compares the Python model with the transistors, and the decoder rows are the logic simulation and the routed decoder. Since that run the detector keeps its wake state on a capacitor (commit 7af24d7, see the design notes). The CI run of commit 7d89e01, which was stopped before it ended (see below), had met every row that it had finished; in it the first assertion of `wake` moved to 55.2, 61.4, 57.9 and 60.0 us at tt, slow_cold, fast_hot and hot_low, the gain and the off current were as in the table, and the 16-chip burst at 1 mVpp decoded at every corner with no extra `wake` edge.
 
 | Row | Limit | tt | slow_cold | fast_hot | hot_low |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ The first command installs the Python packages and runs the 16-chip decode at tt
 | `make datasheet-plots` | the datasheet's plots, from the last `signoff run signoff/kobwake.toml` and the model records |
 | `make layout-png` | the layout pictures in `doc/` |
 
-`.ci/run` checks the tools, installs the Python packages, and calls `make` and `make test`. On a clean clone of commit f568dd5 with an empty HOME on 8 cores it took 30 min 5 s wall, with `make decode-range` and the model records running beside it at the lowest priority (the same run of the previous commit alone took 27 min 41 s): 204 pytest cases passed, and all four configurations ended in `SIGNOFF PASS`, `signoff/kobwake.toml` with its four planted faults caught and `signoff/kw_schmitt.toml` with its planted layout fault caught. Most of that time is the transient testbenches with the decoder, which run several times slower on the extracted blocks than on their schematics.
+`.ci/run` checks the tools, installs the Python packages, and calls `make` and `make test`. On a clean clone of commit f568dd5 with an empty HOME on 8 cores it took 30 min 5 s wall, with `make decode-range` and the model records running beside it at the lowest priority (the same run of the previous commit alone took 27 min 41 s): 204 pytest cases passed, and all four configurations ended in `SIGNOFF PASS`, `signoff/kobwake.toml` with its four planted faults caught and `signoff/kw_schmitt.toml` with its planted layout fault caught. The present commit has no complete CI run under 30 minutes. On this machine the clean-clone run of commit 7d89e01 (the present testbenches) was stopped by hand after about an hour, with 214 pytest cases passed and the decode_strong and decode_mid testbenches still running, every finished row met. The run of commit bb74289, whose decode testbenches kept ngspice's default truncation tolerance, took about 35 minutes and ended in `SIGNOFF FAIL` on two extra `wake` edges of decode_mid at slow_cold, so that setting was taken back (design notes, CI over its half-hour). Most of the time is the transient testbenches with the decoder, which ngspice steps seven times more finely than the others.
 
 The sign-off command `signoff` judges every row of the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
 
