@@ -636,10 +636,14 @@ Neither is mended yet. With the four gate switches of kw_amp2 changed to
 the kit's low-vt devices (nfet 0.42/0.15, pfet 0.55/0.35) in a copy of the
 extracted netlist, the same probe gave 43.96 to 46.59 dB at slow_cold with no
 step engaged in any of the 20 seeds, but still 34.5 to 46.3 dB at hot_low,
-where 11 seeds fell under 43 dB through the headroom. The switch change wants
-kw_amp2 drawn again with them, and stage 2 wants headroom that holds over
-its tail current's spread; both go with the rows that run gain over the
-seeds. The probe also showed kw_bias's 6/0.15 series switch outside the
+where 11 seeds fell under 43 dB through the headroom. Drawn in a scratch
+copy of kw_amp2's layout script, the low-vt switches passed kw_amp2's own
+configuration (DRC, LVS and the stage2 row at the four corners), and with
+that extracted kw_amp2 the probe gave 43.66 to 46.41 dB at slow_cold with no
+step in any seed, and 32.5 to 46.4 dB at hot_low, 7 seeds under 43 dB. The
+change is not in the receiver yet, since its transient rows were not run
+with it; stage 2 also wants headroom that holds over its tail current's
+spread. Both go with the rows that run gain over the seeds. The probe also showed kw_bias's 6/0.15 series switch outside the
 kit's model checks at ff and 125 C (mobility negative at that temperature
 in its bin), which the sign-off runs do not report because they skip the
 model checks.
