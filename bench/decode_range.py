@@ -67,6 +67,11 @@ def source_state():
     return f"commit {commit}" + (" with uncommitted changes" if changed else "")
 
 
+# a level run alone has a signoff output folder of its own
+def batch_folder(out, level, alone):
+    return Path(f"{out}_alone_{level:g}") if level in alone else out
+
+
 def blank(value):
     return "" if value is None else value
 
@@ -98,12 +103,12 @@ def main():
 
     # a level that does not decode makes signoff sim exit non-zero, so each
     # level is read back from its own run folder and from what signoff said.
-    # The weakest levels cost the most solver time (1 mVpp at tt took 634 s
-    # of CPU where 1 Vpp took 272 s), so they can run after the others, one at
-    # a time, where a loaded machine cannot push them past signoff's time-out.
+    # The weakest levels cost the most solver time, and in a sweep that ran
+    # every level side by side they passed signoff's time-out, so they can run
+    # after the others, one at a time.
     said = {}
     sources = set()
-    batches = [(out, shared, options.jobs)] + [(Path(f"{out}_alone_{level:g}"), [level], "1") for level in alone]
+    batches = [(out, shared, options.jobs)] + [(batch_folder(out, level, alone), [level], "1") for level in alone]
     for folder, batch, jobs in batches:
         if not batch:
             continue
@@ -123,8 +128,7 @@ def main():
 
     rows = []
     for level in levels:
-        base = Path(f"{out}_alone_{level:g}") if level in alone else out
-        folder = base / "spec" / BENCH / f"{options.corner}_amplitude_{amplitude(level)}"
+        folder = batch_folder(out, level, alone) / "spec" / BENCH / f"{options.corner}_amplitude_{amplitude(level)}"
         errors, engaged, status = outcome(folder, said.get(amplitude(level)))
         rows.append((level, errors, engaged, status))
 
