@@ -2,8 +2,8 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-COSIM := build/rtl/kw_manchester_cosim.vvp
-RTL := rtl/kw_manchester_cosim.sv rtl/kw_manchester.sv
+COSIM := build/rtl/kw_decoder_host.vvp
+RTL := bench/kw_decoder_host.sv rtl/kw_manchester.sv
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -28,7 +28,7 @@ build/layout/%.gds: layout/%.tcl
 
 $(COSIM): $(RTL)
 	mkdir -p $(dir $@)
-	iverilog -g2012 -s kw_manchester_cosim -o $@ $(RTL)
+	iverilog -g2012 -s kw_decoder_host -o $@ $(RTL)
 
 decode: $(COSIM) $(LAYOUTS)
 	$(SIGNOFF) sim signoff/kobwake.toml decode --corner $(CORNER)

@@ -8,8 +8,8 @@ import waveform
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "decoder_cosim.spice"
-SOURCES = [ROOT / "rtl" / "kw_manchester.sv", ROOT / "rtl" / "kw_manchester_cosim.sv"]
-IMAGE = ROOT / "build" / "rtl" / "kw_manchester_cosim.vvp"
+SOURCES = [ROOT / "rtl" / "kw_manchester.sv", ROOT / "bench" / "kw_decoder_host.sv"]
+IMAGE = ROOT / "build" / "rtl" / "kw_decoder_host.vvp"
 COLUMNS = ["time", "v(wake)", "v(data)", "v(valid)"]
 STOP = 8.6e-3
 VDD = 1.8
@@ -33,7 +33,7 @@ def build_image():
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not installed, so the decoder image cannot be built")
     IMAGE.parent.mkdir(parents=True, exist_ok=True)
-    command = ["iverilog", "-g2012", "-s", "kw_manchester_cosim", "-o", str(IMAGE)]
+    command = ["iverilog", "-g2012", "-s", "kw_decoder_host", "-o", str(IMAGE)]
     result = subprocess.run(command + [str(source) for source in SOURCES],
                             capture_output=True, text=True)
     if result.returncode != 0:

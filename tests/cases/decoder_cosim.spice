@@ -3,7 +3,7 @@ kobwake decoder cosimulation, four bursts on one record
 
 .param vdd=1.8
 
-vclk clk 0 pulse(0 {vdd} 500n 5n 5n 495n 1u)
+* the host clock runs inside the cosimulation (bench/kw_decoder_host.sv)
 vrst rst_n 0 pwl(0 0 10u 0 10.005u {vdd})
 
 * plain 01 01 10 01 10 10 01 10 from 100 us
@@ -24,12 +24,12 @@ vwake wake_source 0 pwl(0 0
 rwake wake_source wake 1k
 cwake wake 0 20f
 
-xdecoder clk rst_n wake data valid kw_decoder_bridge
+xdecoder rst_n wake data valid kw_decoder_bridge
 
 .control
 set num_threads=1
 save v(wake) v(data) v(valid)
-tran 100n 8.6m 0 500n
+tran 100n 8.6m 0 200n
 set wr_singlescale
 set wr_vecnames
 set numdgt=7

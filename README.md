@@ -77,7 +77,7 @@ The first command installs the Python packages and runs the 16-chip decode at tt
 | Command | What it does |
 |---|---|
 | `make setup` | installs numpy, scipy, numba, matplotlib and pytest |
-| `make` | builds the decoder's cosimulation image (`build/rtl/kw_manchester_cosim.vvp`) and the layouts of the drawn blocks (`build/layout/CELL.gds`, from `layout/CELL.tcl` in Magic) |
+| `make` | builds the cosimulation image of the host's clock and the decoder (`build/rtl/kw_decoder_host.vvp`) and the layouts of the drawn blocks (`build/layout/CELL.gds`, from `layout/CELL.tcl` in Magic) |
 | `make decode` | the 16-chip decode at tt (`CORNER=tt`) on transistors with the decoder |
 | `make test` | pytest, then `signoff run` on every configuration, then `signoff/pending` |
 | `make -j 4 decode-range` | the decodable input range, 0.5 mVpp to 1 Vpp at three points a decade, at the four corners, written to `doc/`; the 0.5, 1 and 2 mVpp points run alone after the others (about two hours on 8 cores) |
@@ -100,9 +100,9 @@ The project needs ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus
 | Folder | Contents |
 |---|---|
 | `circuit/` | one SPICE subcircuit a block, and the top level `kobwake.spice` |
-| `rtl/` | `kw_manchester.sv` and its d_cosim wrapper |
+| `rtl/` | `kw_manchester.sv` |
 | `tb/` | the decoder's self-checking testbench, its reset test, and the `logic` bench script |
-| `bench/` | ngspice testbenches (chain and block, the shared burst of the decode testbenches), the tank fixture, the waveform reader, the measurement script, the decode-range and mismatch scripts, and the crossing corners |
+| `bench/` | ngspice testbenches (chain and block, the shared burst of the decode testbenches), the host's clock and decoder that the decode testbenches cosimulate in Icarus, the tank fixture, the waveform reader, the measurement script, the decode-range and mismatch scripts, and the crossing corners |
 | `model/` | the Python model: equations, parameter file, record kernels, the `model` bench script and the long records |
 | `flow/` | the decoder's OpenROAD configuration, constraints and the `flow` bench script |
 | `layout/` | one Magic Tcl script a drawn block, and the picture script |
