@@ -22,3 +22,8 @@ xdecoder en wake data valid kw_decoder_bridge
 * KLU factors this matrix in about 40 % less time than the default sparse
 * solver, with the same tolerances
 .option klu
+
+* the bridge would cut trtol to 1 for the whole circuit. At 2 the mismatch
+* testbench gives the same wake edges to within 0.1 us at 16 % less CPU,
+* where 3 moves one by 0.8 us and ngspice's default of 7 one by 3 us
+.option xtrtol=2

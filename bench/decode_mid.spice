@@ -1,4 +1,4 @@
-kobwake decode_mid, 8-chip burst at 10 mVpp
+kobwake decode_mid, 6-chip burst at 10 mVpp
 .include $ROOT/circuit/kobwake.spice
 .include $ROOT/bench/tank.spice
 .include $ROOT/bench/fixture.spice
@@ -6,11 +6,10 @@ kobwake decode_mid, 8-chip burst at 10 mVpp
 .param amplitude=135.5n
 .include $ROOT/bench/burst.spice
 
-* chips 01 01 10 01 from 100 us, carrier on for a 1 chip
-venv env 0 pwl(0 0 225u 0 226u 1 350u 1 351u 0 475u 0 476u 1 725u 1 726u 0
-+ 975u 0 976u 1 1100u 1 1101u 0)
+* chips 01 01 10 from 100 us, carrier on for a 1 chip
+venv env 0 pwl(0 0 225u 0 226u 1 350u 1 351u 0 475u 0 476u 1 725u 1 726u 0)
 
-.tran 50n 1.35m 0 200n
+.tran 50n 0.95m 0 200n
 .control
 set num_threads=1
 save v(wake) v(data) v(valid) v(env) v(damp1) v(damp2)

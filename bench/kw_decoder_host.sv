@@ -1,16 +1,11 @@
 `timescale 1ns/1ns
 
-// The host side of the decode testbenches: its 1 MHz clock and the decoder,
-// run together in Icarus under ngspice's d_cosim bridge.
-//
-// The clock runs here rather than as an analog source, because every edge of
-// an analog clock costs the solver steps (a quarter of a decode run's time points) while an edge inside the cosimulation costs none: d_cosim advances
-// Icarus to each accepted time point and cuts a step only when data or valid
-// changes. It rises at 0.25 us and every 1 us after, as the host's did.
-//
 // 1 ns precision, because ngspice can retry a rejected step after Icarus has
 // advanced to it, and the bridge reports any backup longer than one precision
-// unit as a time reversal, which voids the run.
+// unit as a time reversal, which voids the run
+
+// the host clock runs here and not as an analog source, because each edge of
+// an analog clock costs the solver steps and an edge in Icarus costs none
 
 // d_cosim maps its port list onto each vector msb first, so the bridge lists
 // wake and rst_n, and then valid and data
@@ -21,6 +16,7 @@ module kw_decoder_host (
 
   logic clk = 1'b0;
 
+  // rises at 0.25 us and every 1 us after
   initial begin
     #250 clk = 1'b1;
     forever #500 clk = ~clk;

@@ -608,6 +608,46 @@ detector misses at low overdrive; it was not examined further. The
 testbenches are back at ngspice's trtol of 1, and CI's half hour stays
 unmet: the decode testbenches have to become cheaper in another way.
 
+The host's 1 MHz clock then moved out of the analog circuit into the Icarus
+cosimulation (bench/kw_decoder_host.sv), where its edges cost the solver no
+steps, and the decode testbenches were factored with KLU. By hand, the
+mismatch testbench at tt (seed 1, drawn blocks extracted) needed 74820
+Newton iterations at 20409 time points against 112416 at 26337 with the
+analog clock, KLU factored each iteration in about 40 % less time than the
+default solver, and the run gave the same delivered bit and the same
+``wake`` edges to within 0.1 us. The first try
+voided every decode run at tt with "time reversal in Icarus Shim VPI".
+Icarus makes ``data`` and ``valid`` on its own clock edge, inside ngspice's
+last step, so the bridge cut that step back to the edge, and a retried step
+that ended short of the edge is a reversal. The bridge's output delay is now
+300 ns, longer than any testbench's largest step (200 ns), so the output is
+posted beyond the step's end and no step is cut back. The clean-clone CI run
+of that change (commit 2cc6106, empty HOME, 8 cores) passed in 36 min 22 s.
+Its spec check took 1786 s for 222 minutes of simulation on the 8 cores, 72
+of them the 20 mismatch seeds, 46 the 16-chip decodes and 51 the decode_mid
+and decode_strong testbenches, and the planted faults took 294 s, most of it
+the model's command bench.
+
+The decode testbenches now also keep a truncation tolerance of 2 in place of
+the bridge's 1. On the mismatch testbench at tt (seed 1, run by hand beside
+others), 2 gave the same ``wake`` edges to within 0.1 us with 16 % fewer
+iterations, 3 moved one edge by 0.8 us with 29 % fewer, and 7 moved one by
+3 us. At 2 the first assertion of ``wake`` moved by about one carrier
+half-period at two points, where the detector counts one packet more at the
+onset (1 mVpp at fast_hot, 257.4 to 254.3 us; 1 Vpp at tt, 244.8 to
+237.5 us, 6-chip burst), with the same bits and edge counts. No row judges
+that time in these testbenches; the wake testbench, which does, has no
+bridge and runs at ngspice's default tolerance. decode_mid and decode_strong
+now run a 6-chip burst (chips 01 01 10, bits 1 0 after the first) to
+0.95 ms, which costs about 70 % of the 8-chip burst, and the wake, quiet,
+pins and damp testbenches are factored with KLU as well. KLU alone moved
+the first assertion in the wake testbench at tt from 55.2 to 47.5 us, one
+carrier period, against 100 us; the damp testbench's figures moved in the
+third digit. A shorter end for
+the 16-chip decodes, 2.2 ms, was tried and taken back: at fast_hot ngspice
+wrote the last point twice at the same time, which the waveform reader
+refuses.
+
 Gain and damping over mismatch seeds
 ------------------------------------
 
