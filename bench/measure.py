@@ -246,10 +246,28 @@ POWER_OFF = {
 }
 
 
+# the deck gives each block and the host's reference a 0 V source of its own,
+# whose current is positive into the block
+POWER_BLOCKS = {
+    "kw_bias": "i(vbias)",
+    "kw_amp1": "i(vamp1)",
+    "kw_amp2": "i(vamp2)",
+    "kw_schmitt": "i(vschmitt)",
+    "kw_detector": "i(vdetector)",
+    "kw_damp": "i(vdamp)",
+    "host_iref": "i(vhost)",
+}
+
+
 def measure_power(record):
     time, current = record.data["time"], record.data["i(vdd)"]
     figures = [("active_uw", -window_mean(time, current, *POWER_ACTIVE) * record.vdd * 1e6)]
     figures += [(name, -window_mean(time, current, *window) * 1e9) for name, window in POWER_OFF.items()]
+    for block, column in POWER_BLOCKS.items():
+        figures += [
+            (f"{block}_{name}", window_mean(time, record.data[column], *window) * 1e9)
+            for name, window in POWER_OFF.items()
+        ]
     return figures, None
 
 
@@ -275,7 +293,7 @@ BENCHES = {
     "quiet": Bench("quiet.dat", ("time", "v(wake)", "schm", "v(damp1)", "v(damp2)"), measure_quiet, least_stop=2e-3),
     "wake": Bench("wake.dat", ("time", "v(wake0)", "v(wake1)"), measure_wake),
     "ac": Bench("ac.dat", ("frequency", "gain"), measure_ac, least_stop=CARRIER_HZ, needs_vdd=False),
-    "power": Bench("power.dat", ("time", "i(vdd)"), measure_power, least_stop=1300e-6),
+    "power": Bench("power.dat", ("time", "i(vdd)", *POWER_BLOCKS.values()), measure_power, least_stop=1300e-6),
 }
 
 

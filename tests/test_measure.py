@@ -494,7 +494,15 @@ def power_columns(stop, levels=(200e-9, 60e-9, 20e-9)):
     steps = [(0, -40e-6), (300e-6, -40e-6), (301e-6, -5e-6), (319e-6, -5e-6), (320e-6, -early),
              (400e-6, -early), (401e-6, -1e-6), (599e-6, -1e-6), (600e-6, -middle), (700e-6, -middle),
              (701e-6, -0.5e-6), (1199e-6, -0.5e-6), (1200e-6, -late), (stop, -late)]
-    return {"time": time, "i(vdd)": pwl(time, steps)}
+    total = pwl(time, steps)
+    columns = {"time": time, "i(vdd)": total}
+    for column, share in zip(measure.POWER_BLOCKS.values(), BLOCK_SHARES):
+        columns[column] = -share * total
+    return columns
+
+
+# unequal shares, so that two blocks read from each other's column show
+BLOCK_SHARES = (0.05, 0.3, 0.1, 0.15, 0.12, 0.25, 0.03)
 
 
 def test_power_windows(tmp_path):
@@ -514,6 +522,36 @@ def test_power_windows_rising(tmp_path):
     assert values["off_na"] == pytest.approx(20, rel=1e-6)
     assert values["off_middle_na"] == pytest.approx(60, rel=1e-6)
     assert values["off_late_na"] == pytest.approx(200, rel=1e-6)
+
+
+def test_power_by_block(tmp_path):
+    write_record(tmp_path / "power.dat", power_columns(1300e-6))
+    values = figures(measure_lines("power", tmp_path))
+    for block, share in zip(measure.POWER_BLOCKS, BLOCK_SHARES):
+        assert values[f"{block}_off_na"] == pytest.approx(200 * share, rel=1e-6)
+        assert values[f"{block}_off_middle_na"] == pytest.approx(60 * share, rel=1e-6)
+        assert values[f"{block}_off_late_na"] == pytest.approx(20 * share, rel=1e-6)
+    for window in measure.POWER_OFF:
+        parts = sum(values[f"{block}_{window}"] for block in measure.POWER_BLOCKS)
+        assert parts == pytest.approx(values[window], rel=1e-6)
+
+
+# a block that returns current to the supply, such as a clamp carrying the
+# host's mirror, reads negative and is not folded into the others
+def test_power_block_returning_current(tmp_path):
+    columns = power_columns(1300e-6)
+    columns["i(vhost)"] = np.full_like(columns["time"], -3e-9)
+    write_record(tmp_path / "power.dat", columns)
+    values = figures(measure_lines("power", tmp_path))
+    assert values["host_iref_off_na"] == pytest.approx(-3, rel=1e-6)
+    assert values["off_na"] == pytest.approx(200, rel=1e-6)
+
+
+def test_power_record_without_blocks_is_refused(tmp_path):
+    columns = power_columns(1300e-6)
+    write_record(tmp_path / "power.dat", {"time": columns["time"], "i(vdd)": columns["i(vdd)"]})
+    with pytest.raises(WaveformError, match="expected"):
+        measure_lines("power", tmp_path)
 
 
 def test_power_record_short_of_window(tmp_path):
