@@ -30,7 +30,7 @@ xamp1 inp inn a1p a1n ib_amp1 settle vdd 0 kw_amp1
 ca1p a1p 0 0.2p
 ca1n a1n 0 0.2p
 vtest inp inn dc 0.05
-xdut inp inn sensep sensen ib_damp settle damp1 damp2 vdd 0 kw_damp
+xdut inp inn sensep sensen ib_damp settle off damp1 damp2 vdd 0 kw_damp
 cd1 damp1 0 20f
 cd2 damp2 0 20f
 

@@ -11,7 +11,7 @@ xamp1 inp inn a1p a1n ib_amp1 settle vdd_amp1 vss kw_amp1
 xamp2 a1p a1n a2p a2n ib_amp2 settle off vdd_amp2 vss kw_amp2
 xschmitt a2p a2n lim ib_schmitt settle off vdd_schmitt vss kw_schmitt
 xdetector lim wake ib_det settle vdd_detector vss kw_detector
-xdamp inp inn a2p a2n ib_damp settle damp1 damp2 vdd_damp vss kw_damp
+xdamp inp inn a2p a2n ib_damp settle off damp1 damp2 vdd_damp vss kw_damp
 
 cwsettle settle vss 40f
 cwib1 ib_amp1 vss 15f

@@ -19,7 +19,7 @@ cwip inp2 0 15f
 cwin inn2 0 15f
 xdut inp2 inn2 outp outn ib_amp2 settle off vdd 0 kw_amp2
 xload outp outn lim ib_schmitt settle off vdd 0 kw_schmitt
-xsense inp inn outp outn ib_damp settle damp1 damp2 vdd 0 kw_damp
+xsense inp inn outp outn ib_damp settle off damp1 damp2 vdd 0 kw_damp
 cwp outp 0 10f
 cwn outn 0 10f
 cd1 damp1 0 20f

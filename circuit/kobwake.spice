@@ -5,7 +5,7 @@ xamp1 inp inn a1p a1n ib_amp1 settle vdd vss kw_amp1
 xamp2 a1p a1n a2p a2n ib_amp2 settle off vdd vss kw_amp2
 xschmitt a2p a2n lim ib_schmitt settle off vdd vss kw_schmitt
 xdetector lim wake ib_det settle vdd vss kw_detector
-xdamp inp inn a2p a2n ib_damp settle damp1 damp2 vdd vss kw_damp
+xdamp inp inn a2p a2n ib_damp settle off damp1 damp2 vdd vss kw_damp
 
 * wire loads, settle and the bias lines run the length of the chain
 cwsettle settle vss 40f

@@ -1,4 +1,4 @@
-.subckt kw_damp inp inn sensep sensen ib settle damp1 damp2 vdd vss
+.subckt kw_damp inp inn sensep sensen ib settle off damp1 damp2 vdd vss
 
 * bias diode, 0.5 uA sunk by kw_bias, and its copies
 xpd ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
@@ -13,6 +13,12 @@ xptimer timer ib vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=8 nf=1 ad=0.435 as=0.43
 xroff cmb cma vss sky130_fd_pr__res_high_po_0p35 l=400
 * the narrow long diode puts cma near 0.8 V, so the tail keeps its headroom
 xncm cma cma vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=6 nf=1 ad=0.26 as=0.26 pd=2.38 ps=2.38
+
+* gate level pulled to vss in power-down, which settle cannot do because the
+* sense gates are preset to it in settle
+* left to the diode, cma held the gates and their 3.6 pF of couplings near
+* 0.5 V for hundreds of us, and the tail and stage 2's loads drew 9.3 nA at tt
+xnoff cma off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input coupling, one 30 um unit a side with the top plate on the gate
 * 9.6 Mohm, because the bias resistor loads stage 2 through the coupling and
