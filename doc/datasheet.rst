@@ -84,10 +84,10 @@ drops ``en`` between wake-up polls, which clears the steps.
 When ``en`` falls, the switch opens, the reference gate line is pulled to
 vss and the ``iref`` pin is clamped to vdd, so the host's source stops with no
 current through the chain. Every block's mirror gate line is pulled to vdd,
-and stage 2's tail line and the Schmitt trigger's gate level to vss through
-``off``, so no mirror conducts while its line drifts. ``settle`` rises again,
-``wake`` is held low, the damping steps are cleared, and every node returns to
-a rail or to a common-mode level. ``settle`` is also asserted when the supply
+and stage 2's tail line and the gate levels of the Schmitt trigger and the
+damping block to vss through ``off``, so no mirror conducts while its line
+drifts. ``settle`` rises again, ``wake`` is held low, the damping steps are
+cleared, and every node returns to a rail or to a common-mode level. ``settle`` is also asserted when the supply
 comes up with ``en`` already high. The off current settles within a few tens
 of microseconds (see Timing).
 

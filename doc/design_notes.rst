@@ -648,6 +648,146 @@ kit's model checks at ff and 125 C (mobility negative at that temperature
 in its bin), which the sign-off runs do not report because they skip the
 model checks.
 
+Off current from the damping block's gate level
+-----------------------------------------------
+
+With kw_damp in the chain the powered-down current 20 to 100 us after ``en``
+falls rose from 1.72 to 11.07 nA at tt and from 8.03 to 18.9 nA at fast_hot
+(power testbench, commit 8dc5e74, whose top level had no kw_damp, against
+the CI run of commit f568dd5). It stayed inside the 50 nA row, but no path
+was known. The power testbench now gives each block and the host's reference
+mirror a 0 V supply source of its own and prints each one's mean current in
+the three off windows (``kw_damp_off_na``, ``kw_damp_off_middle_na`` and so
+on). It holds a copy of the top level in which only the blocks' supply nets
+differ, and ``tests/test_power_deck.py`` keeps that copy equal to
+``circuit/kobwake.spice``. The block currents add up to the total, and on the
+circuits of commit 2cc6106 the total matched the single-source testbench to
+1 pA at tt (11.0625 against 11.0635 nA).
+
+The copy at tt and fast_hot (``signoff sim signoff/kobwake.toml power``,
+commit cc1d27f, kw_amp1, kw_amp2 and kw_schmitt extracted, kw_bias,
+kw_detector and kw_damp on the schematic) put the added current in kw_amp2
+and kw_damp, 4.43 and 4.87 nA at tt. With the nodes of that run folder saved
+by hand, kw_damp's gate level ``cma`` was driven by nothing in power-down.
+``settle`` ties the sense gates ``gp`` and ``gn`` to it and to ``cmb``, and
+stage 2's outputs, which rise from about 0.9 V to vdd as its tail stops,
+kicked them up through the couplings as ``en`` fell (``cma`` from 0.72 to
+0.83 V). The narrow long diode then drained them in weak inversion, so the
+level fell only logarithmically: 0.52 V 20 us after ``en`` fell, 0.43 V at
+100 us and 0.37 V at 390 us. The charge of the two 1.8 pF couplings came from
+vdd through stage 2's load resistors, and the comparator's tail, a copy of
+the diode on ``cma``, drew as much again through the PMOS mirror. Stage 2's
+own gates were not the path. They sat at -0.13 V, pulled down through their
+couplings as stage 1's outputs fell, and kw_amp2 drew 0.08 nA once ``cma``
+was held.
+
+``cma`` is now pulled to vss in power-down by a 0.42/1 nfet on ``off``, as in
+kw_amp2 and kw_schmitt, and kw_damp has an ``off`` port for it. ``cmb``
+follows through the 400 kOhm threshold resistor and the gates through the
+settle switches. ``settle`` cannot do it, since the gates are preset to
+``cma`` in settle. The mean current in each off window, before (commit
+cc1d27f) and after (commit 52ccb2a), same command and views, is below in nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt, 20 to 100 us
+     - tt, 300 to 400 us
+     - tt, 900 to 1000 us
+     - fast_hot, 20 to 100 us
+     - fast_hot, 300 to 400 us
+     - fast_hot, 900 to 1000 us
+   * - kw_bias
+     - -0.009, -0.012
+     - 0.018, 0.018
+     - 0.021, 0.020
+     - 1.69, 1.69
+     - 1.74, 1.74
+     - 1.77, 1.77
+   * - kw_amp1
+     - 1.66, 1.66
+     - 0.24, 0.24
+     - 0.13, 0.13
+     - 3.20, 3.20
+     - 1.84, 1.84
+     - 1.81, 1.81
+   * - kw_amp2
+     - 4.43, 0.085
+     - 0.53, 0.084
+     - 0.24, 0.084
+     - 5.12, 0.48
+     - 1.09, 0.56
+     - 0.90, 0.71
+   * - kw_schmitt
+     - 0.049, 0.048
+     - 0.047, 0.047
+     - 0.047, 0.047
+     - 1.54, 1.53
+     - 1.75, 1.75
+     - 1.75, 1.75
+   * - kw_detector
+     - 0.051, 0.052
+     - 0.053, 0.053
+     - 0.055, 0.055
+     - 1.01, 1.01
+     - 1.01, 1.01
+     - 1.01, 1.01
+   * - kw_damp
+     - 4.87, 0.014
+     - 0.54, 0.034
+     - 0.21, 0.036
+     - 5.93, 0.61
+     - 1.27, 0.66
+     - 0.88, 0.66
+   * - host reference
+     - 0.001, 0.001
+     - 0.001, 0.001
+     - 0.001, 0.001
+     - 0.33, 0.33
+     - 0.33, 0.33
+     - 0.33, 0.33
+   * - Total
+     - 11.06, 1.85
+     - 1.44, 0.48
+     - 0.70, 0.37
+     - 18.83, 8.86
+     - 9.03, 7.90
+     - 8.44, 8.03
+
+At tt kw_amp1's replica (see Replica level still charging after power-down)
+is again most of what is left, and at fast_hot the rest is leakage spread
+over the blocks. kw_bias's small negative figure at tt was not traced. The
+active power was 63.02 and 63.15 uW at tt, within the spread of the
+detector's bursts. The damp testbench with the change (``signoff sim signoff/kobwake.toml damp``, commit
+52ccb2a, schematic) gave a threshold of 4.59 and 5.12 times the hysteresis at
+tt and hot_low, 2.07 and 2.20 times left after step 1, 1.98 and 2.16 after
+step 2, a dwell of 34.1 and 21.6 us and no step left after reset. The same
+testbench at tt on commit cc1d27f gave 4.63, 2.09, 2.00 and 34.1 us, with the
+step at 220.3 mV against 220.7 mV, so the difference is in the hysteresis
+that the testbench reads from single Schmitt trigger edges (47.5 against
+48.0 mV). The quiet testbench on commit 52ccb2a gave no ``wake`` transition
+and no damping step at tt, hot_low and slow_cold, and its peak at the Schmitt
+trigger's pins after 30 us moved from 7.77 to 8.20 mV at slow_cold and from
+1.45 to 1.47 mV at hot_low against commit cc1d27f. The stage2 testbench,
+whose damping sense now takes ``off`` from kw_bias, gave 24.114 dB at tt on
+both commits.
+
+The wake testbench on commit 52ccb2a gave 71.4 us at slow_cold and 54.0 us
+at hot_low, against 61.4 and 60.0 us on commit cc1d27f (drawn blocks
+extracted in both). The later figure at slow_cold does not come from the
+damping block. With the nodes of both slow_cold run folders saved by hand,
+stage 2's outputs agreed to a few millivolts and the Schmitt trigger's edges
+to 40 ns in both carrier phases, and ``wake1`` was late because the
+detector's one-shot did not fire on the rising edge at 47.15 us, where it
+had fired in the earlier run. In neither run
+did the trigger output ``trigb`` leave vdd by more than 10 mV at any time
+point, although the one-shot fired on most edges, so the trigger pulse is
+narrower than the 20 to 50 ns steps, and whether the one-shot catches it is
+decided inside one solver step. This is the detector's own hazard, like the
+latch flips of Wake latch flipped in the range sweep, and it is not mended
+here. The hot_low run was not probed. The wake row holds at both corners.
+
 Known hazards
 -------------
 

@@ -388,11 +388,13 @@ Supply
      - 63.2 uW at tt
    * - Powered-down current, 20 to 100 us after ``en`` falls
      - 20 nA at tt against 50, 1 uA at fast_hot as a stretch
-     - 1.72 nA at tt, 8.03 nA at fast_hot
+     - 1.85 nA at tt, 8.86 nA at fast_hot
 
 The power testbench enables the receiver with carrier for 300 us and lowers
 ``en`` at 300 us. It prints the mean supply current in three windows after
-``en`` falls, and the rows read the first.
+``en`` falls, and the rows read the first. Each block and the host's
+reference mirror has a supply source of its own in the testbench, so the same
+windows are also printed for each of them (``kw_amp1_off_na`` and so on).
 
 .. list-table::
    :header-rows: 1
@@ -403,29 +405,30 @@ The power testbench enables the receiver with carrier for 300 us and lowers
      - fast_hot
    * - 20 to 100 us
      - ``off_na``
-     - 1.72 nA
-     - 8.03 nA
+     - 1.85 nA
+     - 8.86 nA
    * - 300 to 400 us
      - ``off_middle_na``
-     - 0.43 nA
-     - 7.12 nA
+     - 0.48 nA
+     - 7.90 nA
    * - 900 to 1000 us
      - ``off_late_na``
-     - 0.32 nA
-     - 7.22 nA
+     - 0.37 nA
+     - 8.03 nA
 
 The figures are from ``signoff sim signoff/kobwake.toml power --corner tt``
-and ``--corner fast_hot`` on commit 8dc5e74, with kw_amp1, kw_amp2 and
-kw_schmitt extracted and kw_bias and kw_detector on the schematic. In power-down kw_bias holds every block's ``ib``
-line at vdd, and kw_amp2 and kw_schmitt hold ``ntd`` and ``cm`` at vss from
-``off``, so no mirror conducts. What is left at tt in the first window is
-kw_amp1's replica diode charging ``vcm``, the gates and the antenna pins as
-its sink turns off, and at fast_hot it is leakage spread over the blocks. A
-copy of the testbench's run folder from ``signoff sim signoff/kobwake.toml
-power --schematic``, with each block on a supply source of its own, was run on
-the circuits of commit 650a4f8. From 20 to 100 us after ``en`` fell kw_amp1
-drew 0.98 of the 1.12 nA at tt, and at fast_hot kw_bias drew 1.7, kw_amp1 1.1,
-kw_amp2 0.46, kw_schmitt 1.6 and kw_detector 1.1 nA of 6.3 nA.
+and ``--corner fast_hot`` on commit 52ccb2a, with kw_amp1, kw_amp2 and
+kw_schmitt extracted and kw_bias, kw_detector and kw_damp on the schematic.
+In power-down kw_bias holds every block's ``ib`` line at vdd, and kw_amp2,
+kw_schmitt and kw_damp hold ``ntd``, ``cm`` and ``cma`` at vss from ``off``,
+so no mirror conducts. What is left at tt in the first window is kw_amp1's
+replica diode charging ``vcm``, the gates and the antenna pins as its sink
+turns off (1.66 of the 1.85 nA). At fast_hot it is leakage spread over the
+blocks: kw_bias 1.69, kw_amp1 3.20, kw_amp2 0.48, kw_schmitt 1.53,
+kw_detector 1.01, kw_damp 0.61 and the host's mirror 0.33 nA. With kw_damp's
+gate level undriven the first window gave 11.06 nA at tt and 18.83 nA at
+fast_hot (commit cc1d27f, same command), and the design notes give each
+block's share before and after.
 
 Before the gate lines were driven the same windows gave 93.0, 9.3 and 3.2 nA
 at tt and 107.2, 18.2 and 11.2 nA at fast_hot (commit 15844ef, same command,

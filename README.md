@@ -21,7 +21,7 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below is from `signoff run signoff/kobwake.toml` in the clean-clone run of `.ci/run` on commit f568dd5, which ended in `SIGNOFF PASS`. kw_amp1, kw_amp2 and kw_schmitt are simulated from their extracted layouts in every testbench, and kw_bias, kw_detector and kw_damp from their schematics with estimated wire loads. The wide-range rows are the project's own, beyond the specification, so `signoff` prints the rows as met "on the schematic". The model row compares the Python model with the transistors, and the decoder rows are the logic simulation and the routed decoder. Since that run the detector keeps its wake state on a capacitor (commit 7af24d7, see the design notes). The CI run of commit 7d89e01, which was stopped before it ended (see below), had met every row that it had finished; in it the first assertion of `wake` moved to 55.2, 61.4, 57.9 and 60.0 us at tt, slow_cold, fast_hot and hot_low, the gain and the off current were as in the table, and the 16-chip burst at 1 mVpp decoded at every corner with no extra `wake` edge.
+Every figure below is from `signoff run signoff/kobwake.toml` in the clean-clone run of `.ci/run` on commit f568dd5, which ended in `SIGNOFF PASS`. kw_amp1, kw_amp2 and kw_schmitt are simulated from their extracted layouts in every testbench, and kw_bias, kw_detector and kw_damp from their schematics with estimated wire loads. The wide-range rows are the project's own, beyond the specification, so `signoff` prints the rows as met "on the schematic". The model row compares the Python model with the transistors, and the decoder rows are the logic simulation and the routed decoder. Since that run the detector keeps its wake state on a capacitor (commit 7af24d7, see the design notes), and kw_damp holds its gate level at vss in power-down (commit 52ccb2a), which brings the powered-down current to 1.85 nA at tt and 8.86 nA at fast_hot (power testbench, `signoff sim`, drawn blocks extracted). The CI run of commit 7d89e01, which was stopped before it ended (see below), had met every row that it had finished; in it the first assertion of `wake` moved to 55.2, 61.4, 57.9 and 60.0 us at tt, slow_cold, fast_hot and hot_low, the gain and the off current were as in the table, and the 16-chip burst at 1 mVpp decoded at every corner with no extra `wake` edge.
 
 | Row | Limit | tt | slow_cold | fast_hot | hot_low |
 |---|---|---|---|---|---|
