@@ -3,7 +3,7 @@ kobwake power, 300 us active with carrier, then powered down to 1.3 ms, each blo
 .include $ROOT/bench/fixture.spice
 
 * the top level of circuit/kobwake.spice with one supply node a block
-* tests/test_measure.py holds the two to the same devices and nets
+* tests/test_power_deck.py holds the two to the same devices and nets
 .subckt kobwake_split inp inn en iref wake lim damp1 damp2 vdd_bias vdd_amp1 vdd_amp2 vdd_schmitt vdd_detector vdd_damp vss
 
 xbias iref en ib_amp1 ib_amp2 ib_schmitt ib_det ib_damp settle off vdd_bias vss kw_bias
