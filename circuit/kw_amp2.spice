@@ -54,9 +54,13 @@ xrbb gn vcm vss sky130_fd_pr__res_high_po_0p35 l=8000
 * kicks the gates well above vcm
 xpsi settleb settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnsi settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnsa gp settle vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnsb gn settle vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpsa gp settleb vcm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpsb gn settleb vcm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* low-vt devices: vcm sits at 0.74 to 0.79 V, and at -40 C, ss and 1.62 V the
+* standard pair, with body effect on both, hardly conducts there, so the
+* gates drifted apart while stage 1 started and a damping step latched
+* the lvt pfet's shortest length is 0.35
+xnsa gp settle vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnsb gn settle vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpsa gp settleb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xpsb gn settleb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 
 .ends kw_amp2

@@ -350,13 +350,14 @@ rect m2 4.81 [expr {$ywell - 0.16}] 5.76 [expr {$ywell + 0.49}]
 via1 5.6 $ywell
 
 # settle switches and their inverter
-device psa sky130_fd_pr__pfet_01v8 -36 $ypmos w 0.84 l 0.15 nf 1 guard 0
-device psb sky130_fd_pr__pfet_01v8 36 $ypmos w 0.84 l 0.15 nf 1 guard 0
+# the gate switches are low-vt, since vcm sits mid-rail (see the schematic)
+device psa sky130_fd_pr__pfet_01v8_lvt -36 $ypmos w 0.55 l 0.35 nf 1 guard 0
+device psb sky130_fd_pr__pfet_01v8_lvt 36 $ypmos w 0.55 l 0.35 nf 1 guard 0
 device psi sky130_fd_pr__pfet_01v8 44 $ypmos w 0.84 l 0.3 nf 1 guard 0
-device nsa sky130_fd_pr__nfet_01v8 -36 $ynmos w 0.42 l 0.15 nf 1 guard 0
-device nsb sky130_fd_pr__nfet_01v8 36 $ynmos w 0.42 l 0.15 nf 1 guard 0
+device nsa sky130_fd_pr__nfet_01v8_lvt -36 $ynmos w 0.42 l 0.15 nf 1 guard 0
+device nsb sky130_fd_pr__nfet_01v8_lvt 36 $ynmos w 0.42 l 0.15 nf 1 guard 0
 device nsi sky130_fd_pr__nfet_01v8 44 $ynmos w 0.42 l 0.3 nf 1 guard 0
-foreach {x type y w l} [list -36 p $ypmos 0.84 0.15 36 p $ypmos 0.84 0.15 44 p $ypmos 0.84 0.3 \
+foreach {x type y w l} [list -36 p $ypmos 0.55 0.35 36 p $ypmos 0.55 0.35 44 p $ypmos 0.84 0.3 \
         -36 n $ynmos 0.42 0.15 36 n $ynmos 0.42 0.15 44 n $ynmos 0.42 0.3] {
     set gate($type,$x) [switchfet $type $x $y $w $l]
 }
