@@ -681,9 +681,10 @@ copy of kw_amp2's layout script, the low-vt switches passed kw_amp2's own
 configuration (DRC, LVS and the stage2 row at the four corners), and with
 that extracted kw_amp2 the probe gave 43.66 to 46.41 dB at slow_cold with no
 step in any seed, and 32.5 to 46.4 dB at hot_low, 7 seeds under 43 dB. The
-change is not in the receiver yet, since its transient rows were not run
-with it; stage 2 also wants headroom that holds over its tail current's
-spread. Both go with the rows that run gain over the seeds. The probe also showed kw_bias's 6/0.15 series switch outside the
+low-vt switches are now in the receiver (merge commit 1760748). With them and
+the damping block's power-down pull-down, the ac testbench over 20 seeds at
+slow_cold (``signoff sim ... ac --corner slow_cold --samples 20``, drawn
+blocks extracted) gave 43.65 to 46.41 dB, none under 43 dB. The probe also showed kw_bias's 6/0.15 series switch outside the
 kit's model checks at ff and 125 C (mobility negative at that temperature
 in its bin), which the sign-off runs do not report because they skip the
 model checks.
@@ -827,6 +828,55 @@ narrower than the 20 to 50 ns steps, and whether the one-shot catches it is
 decided inside one solver step. This is the detector's own hazard, like the
 latch flips of Wake latch flipped in the range sweep, and it is not mended
 here. The hot_low run was not probed. The wake row holds at both corners.
+
+Stage 2 out of headroom over seeds at hot_low
+---------------------------------------------
+
+With the low-vt switches (commit d293d10) the ac testbench over 20 seeds at
+hot_low (drawn blocks extracted) still gave 32.5 to 46.4 dB, 7 seeds under
+43 dB. An operating-point probe of four seeds (the testbench's state at
+100 us, run by hand) showed stage 2's outputs at 0.26 and 0.25 V in the two
+worst seeds (9 and 11) against 0.34 to 0.37 V in two good ones, with its
+source node at 0.18 V in all four, so the pair kept 0.08 V against 0.16 to
+0.20 V. The load drop was 1.355 and 1.366 V against 1.28 V, and the tail
+diode's gate sat 4.5 mV higher in the worst seeds.
+
+Three repairs of the mirror chain were tried over the same 20 seeds at
+hot_low, each in a scratch copy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Gain over 20 seeds
+     - Seeds under 43 dB
+   * - none (extracted)
+     - 32.5 to 46.4 dB
+     - 7
+   * - kw_bias reference and block sinks at eight times the gate area, settle
+       timer scaled with them (extracted)
+     - 32.8 to 46.4 dB
+     - 6
+   * - the host reference mirror of the testbench at eight times the area
+       (extracted)
+     - 36.0 to 46.4 dB
+     - 5
+   * - none (schematics)
+     - 40.5 to 46.5 dB
+     - 3
+   * - kw_amp2's tail diode at four and at eight times the area, fed from as
+       many copies of its pmos mirror (schematics)
+     - 39.7 to 46.4 dB both
+     - 4 and 5
+
+No single mirror carries the spread. Stage 2's stack at hot_low leaves the
+tail 0.18 V and the pair 0.16 V under a 1.28 V load drop, so an error of a
+few percent in the drop or in the source level puts the pair into triode.
+More area does not cure that; a loop that limits the load drop at hot, with
+its own stability testbench at every corner, or a stack with more room is
+the repair, and it is not built. The gain row over the seeds is therefore
+not in ``signoff/kobwake.toml``, and the shortfall stands in
+``signoff/pending``.
 
 Known hazards
 -------------
