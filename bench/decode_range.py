@@ -115,13 +115,16 @@ def main():
         said_file = folder / "signoff_sim.log"
         source_file = folder / "source"
         if not options.reuse:
-            folder.mkdir(parents=True, exist_ok=True)
-            source_file.write_text(source_state() + "\n")
+            # signoff refuses an output folder that holds files it did not
+            # write, so the source state is taken first and written after
+            source = source_state()
             values = ",".join(amplitude(level) for level in batch)
             finished = subprocess.run(["signoff", "sim", CONFIG, BENCH, "--corner", options.corner, "-j", jobs,
                                        "--at", f"amplitude={values}", "--out", str(folder)],
                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
             print(finished.stdout, end="")
+            folder.mkdir(parents=True, exist_ok=True)
+            source_file.write_text(source + "\n")
             said_file.write_text(finished.stdout)
         said.update(said_by_signoff(said_file.read_text() if said_file.exists() else "", options.corner))
         sources.add(source_file.read_text().strip() if source_file.exists() else "an unrecorded commit")
