@@ -33,48 +33,41 @@ xnia inb in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42
 xpib ina inb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnib ina inb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* trigger delay
-xpdl1 d1 ina vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xndl1 d1 ina vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpdl2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xndl2 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpdl3 d3 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xndl3 d3 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpdl4 d4 d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xndl4 d4 d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* one-shot per edge
+* each edge has its own timer, charged from its side of the input buffer and
+* emptied within 0.1 us by the other side, so a phase of lim down to the
+* pulse width still fires a full packet and no latch is left for a solver
+* step to flip. The rc node always charges from ground, so the width follows
+* one threshold.
+xrtr ina timr vss sky130_fd_pr__res_high_po w=0.35 l=2380
+xctr timr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xnclr timr inb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrtf inb timf vss sky130_fd_pr__res_high_po w=0.35 l=2380
+xctf timf vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xnclf timf ina vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* trigger xnor
-xpx1 tx1 ina vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpx2 trigb d4 tx1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpx3 tx2 inb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpx4 trigb d3 tx2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnx1 trigb ina tx3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnx2 tx3 d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnx3 trigb inb tx4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnx4 tx4 d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* one-shot latch
-xpl1 pulse trigb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpl2 pulse pulseb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnl1 pulse trigb tl1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnl2 tl1 pulseb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpl3 pulseb pulse vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpl4 pulseb done_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnl3 pulseb pulse tl2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnl4 tl2 done_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* pulse timing
-* the rc node always charges from ground, so the width follows one threshold
-xppn pulsen pulse vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnpn pulsen pulse vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrt pulse tim vss sky130_fd_pr__res_high_po w=0.35 l=2300
-xct tim vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-* a slow reset keeps done_b low until pulse has fallen, to avoid a second pulse from the latch
-xntr tim pulsen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* timer sense
 * the sense threshold near 0.4 vdd falls at slow_cold and rises at fast_hot, which offsets
 * most of the rc spread over corners
-xpts done_b tim vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnts done_b tim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xptr readyr timr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xntr readyr timr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xptf readyf timf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xntf readyf timf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* packet gate
+* pulse = ina.readyr + inb.readyf
+xpgr1 pulserb ina vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpgr2 pulserb readyr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xngr1 pulserb ina gr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xngr2 gr readyr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpgf1 pulsefb inb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpgf2 pulsefb readyf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xngf1 pulsefb inb gf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xngf2 gf readyf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpgo1 pulse pulserb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpgo2 pulse pulsefb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xngo1 pulse pulserb go vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xngo2 go pulsefb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * hold thresholds
 * release is pmos-dominated and assert nmos-dominated, so both distances shrink at slow_cold
@@ -118,16 +111,13 @@ cw_dis dis vss 2f
 cw_hold hold vss 5f
 cw_inb inb vss 2f
 cw_ina ina vss 3f
-cw_d1 d1 vss 1f
-cw_d2 d2 vss 1f
-cw_d3 d3 vss 2f
-cw_d4 d4 vss 2f
-cw_trigb trigb vss 2f
+cw_timr timr vss 3f
+cw_timf timf vss 3f
+cw_readyr readyr vss 2f
+cw_readyf readyf vss 2f
+cw_pulserb pulserb vss 2f
+cw_pulsefb pulsefb vss 2f
 cw_pulse pulse vss 3f
-cw_pulseb pulseb vss 3f
-cw_tim tim vss 3f
-cw_pulsen pulsen vss 2f
-cw_done_b done_b vss 2f
 cw_rn rn vss 2f
 cw_an an vss 2f
 cw_rel rel vss 2f
