@@ -648,6 +648,122 @@ kit's model checks at ff and 125 C (mobility negative at that temperature
 in its bin), which the sign-off runs do not report because they skip the
 model checks.
 
+Detector packets lost on short phases of lim
+--------------------------------------------
+
+At low overdrive ``lim`` leaves 50 % duty, and a range run at 2 mVpp and
+slow_cold was reported in which the detector discharged ``hold`` on falling
+edges alone, with the packets of rising edges small or missing and the delay
+from carrier onset to ``wake`` growing chip by chip. That run is not on
+record, and the same point on the circuits of commit 2cc6106 did not repeat
+it: ``bench/decode_range.py`` on commit b8f942a gave 0 bit errors, no extra
+``wake`` edge, and 28.8, 31.1 and 30.8 us from the envelope's midpoint to
+``wake`` on the three carrier chips, and in a copy run to 0.55 ms with the
+detector's nodes saved every one of the 17 edges from 225 to 300 us fired a
+packet of 1.35 to 1.51 us. The one-shot of that circuit was an
+XNOR trigger on a four-stage delay chain, a NAND latch set by the trigger, and
+an RC timer that cleared the latch and was then emptied by a 0.42/16 nfet. The
+figures below are from the schematic of kw_detector, in copies of the detector
+testbench with its nodes saved, run by hand under the sign-off settings,
+except where ``signoff sim`` is named.
+
+That circuit had three weaknesses. The delay chain had equal pfet and nfet
+widths, so the trigger after a rising edge lasted 5.2 ns at slow_cold and
+3.1 ns at fast_hot against 8.2 and 4.7 ns after a falling edge. In the
+same copy (decode_strong testbench, drawn blocks extracted) one rising
+trigger stayed under half supply for only 2.5 ns, with 21 time
+points in the 80 ns around that edge, so a coarser step can lose such a
+packet. The slow reset left the timer at 7 mV when the next edge came at
+70/30 duty and slow_cold, which shortened that packet by 2.6 %, by 8 % at
+25/75, and at 20/80 the edge came before the latch had re-armed and gave an
+8 ns pulse (one packet a period). And the latch itself fired a second packet
+of 0.43 us at 69.6 us in the plain 50 % run at slow_cold (detector testbench
+through ``signoff sim``, commit 2cc6106). With ideal edges the new count gave
+2 packets a period at 30/70, 40/60 and 70/30 at every corner on that
+circuit, so the row alone does not show the margin that the one-shot
+lacked.
+
+Three repairs that kept the latch failed:
+
+* A 0.42/2 reset with balanced l=4 chain stages (pfet 1.2, triggers of 20
+  to 40 ns over corners) fired a second pulse of 5 ns at 146.9 us at 70/30
+  and fast_hot, because ``done_b`` came back before ``pulse`` had fallen.
+* Keeping the 0.42/16 reset and adding a strong series path gated by
+  ``pulsen`` and ``done_b`` gave clean re-arming, but at 40/60 and hot_low
+  the latch dropped for 28 ns and set again on 4 of 7 rising edges. The
+  longer trigger ends where the solver takes steps of 4 ns, and one such
+  step moved ``pulseb`` from 0 to 0.95 V. With a 5 ns step limit the same
+  run was clean.
+* 4 by 4 um MIM units on ``pulse`` and ``pulseb`` mended hot_low, but at tt a
+  50 ns step across the end of a pulse left both nodes near 0.7 V, where
+  the trapezoidal rule rang without resolving the latch for 1.3 us and gave
+  four pulses of 4 to 19 ns.
+
+A latch released near its trip point cannot be resolved by steps much longer
+than its own time constant, so the fix removes it. Each edge now has its own
+RC timer (2380 um high_po and a 22.2 um MIM unit), charged from ``ina`` for
+rising and ``inb`` for falling edges, and emptied by a 0.42/0.5 nfet from the
+other phase, so it is at ground within 0.1 us of the opposite edge. The
+packet is ``ina`` while its timer is under the sense threshold, or ``inb``
+while the other is, through two NAND gates and a third that drives the
+discharge switch. A phase of ``lim`` as short as the packet (1.2 to 1.6 us
+over corners) still gives a full packet, and nothing in the one-shot is
+bistable. The sense inverters are those of the old timer, so the width
+keeps its drift compensation. The resistor is 3.5 % longer than the old
+one, because the channel charge of the old 0.42/16 reset pulled the timer
+below ground at each start and lengthened each packet by about that much;
+with the old length the new packets were 2.6 to 4.4 % shorter.
+
+.. list-table:: Detector testbench through ``signoff sim``, schematic, before on the circuit of commit 2cc6106 and after on commit aed9ec6
+   :header-rows: 1
+
+   * - Corner
+     - assert (us), before / after
+     - hold (us), before / after
+     - packets a period at 30/70, 40/60, 70/30, before / after
+     - assert at 30/70, 40/60, 70/30 (us), after
+   * - tt
+     - 20.51 / 20.43
+     - 18.87 / 18.87
+     - 2, 2, 2 / 2, 2, 2
+     - 18.63, 19.49, 22.38
+   * - slow_cold
+     - 20.60 / 21.08
+     - 23.92 / 23.92
+     - 2, 2, 2 / 2, 2, 2
+     - 19.46, 20.11, 23.20
+   * - fast_hot
+     - 16.40 / 16.41
+     - 15.59 / 15.59
+     - 2, 2, 2 / 2, 2, 2
+     - 11.48, 12.44, 16.47
+   * - hot_low
+     - 12.82 / 12.81
+     - 11.92 / 11.92
+     - 2, 2, 2 / 2, 2, 2
+     - 10.97, 11.92, 14.79
+
+The assert delay moves with duty by up to 5 us because it is read where
+``hold`` first crosses the assert level, and two packets close together dip
+it further within the period than two evenly spaced ones. Each timer now
+charges towards vdd for the rest of its phase instead of stopping near
+0.4 vdd, about 0.3 uW more by estimate. The power testbench at tt gave
+63.42 uW active and 11.06 nA off on commit aed9ec6 (``signoff sim``), against
+63.5 uW and 11.07 nA in the CI run of commit f568dd5.
+
+On commit aed9ec6 (``signoff sim``, drawn blocks extracted, kw_bias,
+kw_detector and kw_damp on the schematic) the first assertion of ``wake`` in
+the wake testbench was 48.2, 61.8, 39.2 and 54.0 us at tt, slow_cold,
+fast_hot and hot_low, against 55.2, 61.4, 57.9 and 60.0 us in the CI run of
+commit 7d89e01, whose circuits are those of commit 2cc6106. The 2 mVpp
+slow_cold point of ``bench/decode_range.py`` decoded with 0 bit errors and no
+extra ``wake`` edge, 28.2, 30.4 and 30.4 us from the envelope's midpoint to
+``wake`` on the three carrier chips. The 16-chip decode at tt delivered
+1010010 with 0 bit errors, no extra ``wake`` edge and no damping step, and
+the quiet testbench at tt gave no ``wake`` transition. The model's detector, fitted
+from the new testbench at tt, asserts after 20.76 us and holds 19.13 us,
+against 20.43 and 18.87 us on the transistors.
+
 Known hazards
 -------------
 

@@ -53,17 +53,18 @@ Terms
      - ac testbench
    * - Detector timing
      - hold 20 us, 13 to 29 us, assert within 5 us of hold
-     - assert 20.5, 20.6, 16.4, 12.9 us; hold 18.9, 23.9, 15.6, 11.9 us,
-       schematic, with the hold capacitor as two 22.23 um units (commit
-       66884f5)
+     - assert 20.4, 21.1, 16.4, 12.8 us; hold 18.9, 23.9, 15.6, 11.9 us,
+       schematic, with a one-shot per edge (commit aed9ec6)
      - detector testbench
 
-At slow_cold the detector's assert delay is 3.3 us shorter than its hold, and
-at the crossings with the low resistor corner at -40 C it is 14 us longer
-(28.6 us against 14.4 us at ss, ff 32.7 against 18.7 us), because the
-one-shot's RC there is shortest and each packet smallest. The 16-chip burst
-still decodes without error at every crossing (decode testbench,
-``bench/crossings.toml``), so the term stays as it is and is recorded here.
+At slow_cold the detector's assert delay is 2.8 us shorter than its hold. At
+the crossings with the low resistor corner at -40 C it was 14 us longer with
+the earlier one-shot (28.6 us against 14.4 us at ss, ff 32.7 against 18.7 us,
+commit 66884f5), because the one-shot's RC there is shortest and each packet
+smallest. The 16-chip burst decoded without error at every crossing with
+that one-shot (decode testbench, ``bench/crossings.toml``), so the term was
+left as it is. The crossings were not run again with the one-shot per edge,
+whose timers keep the capacitor and sense inverters of the old one.
 
 Overdrive
 ---------
