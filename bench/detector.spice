@@ -67,11 +67,15 @@ foreach duty 50 30 40 70
   let full = 0
   while index < count
     let before = index - 1
-    let crossing = time[before] + (half - pulse[before]) * (time[index] - time[before]) / (pulse[index] - pulse[before])
-    if pulse[before] lt half and pulse[index] ge half
+    let rising = pulse[before] lt half and pulse[index] ge half
+    let falling = pulse[before] ge half and pulse[index] lt half
+    if rising or falling
+      let crossing = time[before] + (half - pulse[before]) * (time[index] - time[before]) / (pulse[index] - pulse[before])
+    end
+    if rising
       let started = crossing
     end
-    if pulse[before] ge half and pulse[index] lt half and started ge $window_start and started lt $window_end
+    if falling and started ge $window_start and started lt $window_end
       let width = crossing - started
       let starts = starts + 1
       let total = total + width
