@@ -121,6 +121,7 @@ class Record:
     data: dict
     vdd: float
     expect: list
+    folder: str = None
 
     @property
     def threshold(self):
@@ -259,6 +260,43 @@ POWER_BLOCKS = {
 }
 
 
+# a full packet is a discharge pulse at least 0.9 of the mean width at 50 %
+# duty, counted by its start over the seven periods from 97 us, so every lim
+# edge that fires one gives 2 a period
+PACKET_DUTIES = (50, 30, 40, 70)
+PACKET_WINDOW = (97e-6, 153e-6)
+PACKET_PERIODS = 7
+PACKET_STOP = 170e-6
+
+
+def pulse_widths(time, pulse, threshold, start, end):
+    times, direction = crossings(time, pulse, threshold)
+    widths = []
+    rise = None
+    for moment, sign in zip(times, direction):
+        if sign > 0:
+            rise = moment
+        elif rise is not None:
+            if start <= rise < end:
+                widths.append(moment - rise)
+            rise = None
+    return np.asarray(widths)
+
+
+def measure_detector(record):
+    widths = {}
+    for duty in PACKET_DUTIES:
+        data = waveform.read(Path(record.folder) / f"detector_{duty}.dat", ("time", "v(xdut.pulse)"), PACKET_STOP)
+        widths[duty] = pulse_widths(data["time"], data["v(xdut.pulse)"], record.threshold, *PACKET_WINDOW)
+    if widths[50].size == 0:
+        raise MeasureError("no discharge pulse at 50 % duty")
+    full = 0.9 * float(np.mean(widths[50]))
+    figures = [(f"packets_{duty}", int(np.count_nonzero(widths[duty] >= full)) / PACKET_PERIODS)
+               for duty in PACKET_DUTIES]
+    figures.append(("packets_per_period", min(value for _, value in figures)))
+    return figures, None
+
+
 def measure_power(record):
     time, current = record.data["time"], record.data["i(vdd)"]
     figures = [("active_uw", -window_mean(time, current, *POWER_ACTIVE) * record.vdd * 1e6)]
@@ -293,6 +331,7 @@ BENCHES = {
     "quiet": Bench("quiet.dat", ("time", "v(wake)", "schm", "v(damp1)", "v(damp2)"), measure_quiet, least_stop=2e-3),
     "wake": Bench("wake.dat", ("time", "v(wake0)", "v(wake1)"), measure_wake),
     "ac": Bench("ac.dat", ("frequency", "gain"), measure_ac, least_stop=CARRIER_HZ, needs_vdd=False),
+    "detector": Bench("detector_50.dat", ("time", "v(xdut.pulse)"), measure_detector, least_stop=PACKET_STOP),
     "power": Bench("power.dat", ("time", "i(vdd)", *POWER_BLOCKS.values()), measure_power, least_stop=1300e-6),
 }
 
@@ -343,7 +382,7 @@ def run(arguments):
 
     expect = parse_bits(options.expect) if options.expect is not None else None
     data = waveform.read(Path(folder) / bench.file, bench.columns, max(stops))
-    figures, delivered = bench.function(Record(data, vdd, expect))
+    figures, delivered = bench.function(Record(data, vdd, expect, folder))
 
     lines = [f"{name} = {format_value(value)}" for name, value in figures]
     if delivered is not None:

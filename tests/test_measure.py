@@ -632,3 +632,56 @@ def test_script_refuses_unknown_bench(tmp_path):
     result = run_script("noise", "--dir", str(tmp_path))
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# detector packets
+
+def packet_columns(stop, widths, period=8e-6, start=60e-6, end=159.9e-6):
+    # a discharge pulse on each lim edge; widths gives the pulse after the rising and the falling edge
+    edges = []
+    moment = start
+    while moment < end:
+        edges += [(moment, widths[0]), (moment + period / 2, widths[1])]
+        moment += period
+    breakpoints = [edge for edge, _ in edges] + [edge + width for edge, width in edges]
+    time = grid(stop, 20e-9, breakpoints, [edge + 2e-9 for edge in breakpoints])
+    pulse = np.zeros_like(time)
+    for edge, width in edges:
+        if width > 0:
+            pulse[(time > edge) & (time < edge + width)] = VDD
+    return {"time": time, "v(xdut.pulse)": pulse}
+
+
+def write_packets(folder, widths_by_duty):
+    for duty, widths in widths_by_duty.items():
+        stop = 260e-6 if duty == 50 else 170e-6
+        write_record(folder / f"detector_{duty}.dat", packet_columns(stop, widths))
+
+
+def test_detector_every_edge_fires(tmp_path):
+    write_packets(tmp_path, {duty: (1.3e-6, 1.3e-6) for duty in (50, 30, 40, 70)})
+    values = figures(measure_lines("detector", tmp_path))
+    assert values["packets_per_period"] == 2
+    assert values["packets_30"] == 2
+
+
+def test_detector_short_packet_is_not_full(tmp_path):
+    widths = {duty: (1.3e-6, 1.3e-6) for duty in (50, 40, 70)}
+    widths[30] = (1.3e-6, 0.6e-6)
+    write_packets(tmp_path, widths)
+    values = figures(measure_lines("detector", tmp_path))
+    assert values["packets_30"] == 1
+    assert values["packets_per_period"] == 1
+
+
+def test_detector_missing_packets(tmp_path):
+    widths = {duty: (1.3e-6, 1.3e-6) for duty in (50, 30, 40)}
+    widths[70] = (0, 1.3e-6)
+    write_packets(tmp_path, widths)
+    assert figures(measure_lines("detector", tmp_path))["packets_per_period"] == 1
+
+
+def test_detector_needs_every_duty(tmp_path):
+    write_packets(tmp_path, {duty: (1.3e-6, 1.3e-6) for duty in (50, 30, 40)})
+    with pytest.raises(WaveformError):
+        measure_lines("detector", tmp_path)
