@@ -11,7 +11,7 @@ venv env 0 pwl(0 0 225u 0 226u 1 350u 1 351u 0 475u 0 476u 1 725u 1 726u 0
 + 975u 0 976u 1 1225u 1 1226u 0 1350u 0 1351u 1 1475u 1 1476u 0
 + 1725u 0 1726u 1 1975u 1 1976u 0)
 
-.tran 50n 2.35m 0 100n
+.tran 50n 2.35m 0 200n
 .control
 set num_threads=1
 save v(wake) v(data) v(valid) v(env) v(damp1) v(damp2)

@@ -33,7 +33,7 @@ xdecoder en wake data valid kw_decoder_bridge
 * where 3 moves one by 0.8 us and ngspice's default of 7 one by 3 us
 .option xtrtol=2
 
-.tran 50n 1.1m 0 100n
+.tran 50n 1.1m 0 200n
 .control
 set num_threads=1
 save v(wake) v(data) v(valid) v(xdut.a2p) v(xdut.a2n)

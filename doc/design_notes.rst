@@ -648,6 +648,20 @@ the 16-chip decodes, 2.2 ms, was tried and taken back: at fast_hot ngspice
 wrote the last point twice at the same time, which the waveform reader
 refuses.
 
+The first assertion moved with every solver setting because the old
+detector's trigger lasted only a few nanoseconds, so whether a packet fired
+was decided inside one step (Detector packets lost on short phases of lim).
+With the one-shot per edge (commit 0bbda06) the mismatch testbench at tt
+(seed 1, run by hand) gave its four ``wake`` edges within 0.3 us of one
+another at a truncation tolerance of 2 and 3 and a largest step of 100 and
+200 ns, where 200 ns took 30 % less time (7917 time points against 13845 at
+a tolerance of 2). The 1 mVpp and 0.5 mVpp testbenches (decode, decode_half
+and mismatch) now step at most 200 ns, like decode_mid and decode_strong.
+The damp testbench at 100 ns instead of 50 ns read the step threshold at
+hot_low as 5.69 times the hysteresis against 5.12, over the row's 5.5,
+since it reads the hysteresis at the steps where ``lim`` crosses, so it
+keeps 50 ns.
+
 Gain and damping over mismatch seeds
 ------------------------------------
 

@@ -286,3 +286,66 @@ and documents, with further runs on the extracted blocks.
      - One shared file of paint helpers, taken up with the layouts of
        kw_bias, kw_detector and kw_damp. Not done yet.
      - the block configurations' DRC and LVS, once the scripts move
+
+Review of the wide range
+------------------------
+
+The receiver with kw_damp was checked on its netlists, testbenches and
+records, with the ac testbench over 20 seeds at hot_low and with waveforms
+of the range sweep at 2 mVpp and slow_cold read around the last chips.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The ac testbench over 20 seeds at hot_low gave 34.8 to 46.4 dB, four
+       seeds under 43 dB, and the 4-chip burst at 1 mVpp over 20 seeds there
+       failed in five seeds. Stage 2's load drop moves with its tail
+       current, and the pair keeps only 0.167 V at hot_low. At slow_cold
+       damping step 1 latched at power-up in 7 of 20 seeds, since stage 2's
+       standard-vt settle switches hardly conduct at vcm there.
+     - serious
+     - The settle switches of stage 2 are low-vt (nfet 0.42/0.15, pfet
+       0.55/0.35): slow_cold gives 43.65 to 46.41 dB over the seeds with no
+       step engaged. At hot_low three repairs of the mirror chain (more
+       area in kw_bias, in the host reference, in the tail diode) left 5 to
+       7 seeds under 43 dB, as the stack leaves the pair 0.16 V under a
+       1.28 V drop. A loop that limits the drop at hot is the repair; not
+       built, and kept in ``signoff/pending``.
+     - ac with ``--samples 20`` at slow_cold and hot_low, by hand (design
+       notes, Stage 2 out of headroom over seeds at hot_low); kw_amp2's
+       configuration (DRC, LVS, stage2)
+   * - N2
+     - At 2 mVpp and slow_cold the detector was reported to fire full
+       packets on falling ``lim`` edges only, with the delay from carrier
+       onset to ``wake`` growing chip by chip. That run is not on record and
+       did not repeat, but the one-shot had three weaknesses: a trigger of a
+       few nanoseconds after a rising edge, which a solver step can lose, a
+       slow re-arm that shortened the packet of a short phase, and a latch
+       that misfired.
+     - serious
+     - A latch-free one-shot per ``lim`` edge, each with its own RC timer
+       emptied by the other phase. Every edge fires one full packet from
+       30/70 to 70/30 duty at every corner, with the assert delay and the
+       hold within 0.5 us of the old ones, and the ``wake`` edges no longer
+       move with the solver's step or tolerance.
+     - detector at every corner (detector_packets, 30/70, 40/60, 70/30 and
+       50 % duty); ``bench/decode_range.py`` at 2 mVpp and slow_cold; wake
+       and decode at every corner
+   * - N5
+     - The powered-down current rose from 1.72 to 11.07 nA at tt (18.9 nA
+       at fast_hot) with kw_damp, with no path named.
+     - moderate
+     - The power testbench prints each block's supply current in every off
+       window. kw_damp's gate level ``cma`` floated at power-down, kicked to
+       0.83 V by stage 2's outputs, and drew current through stage 2's
+       loads and the comparator's tail; a 0.42/1 nfet now pulls it to vss
+       from ``off``. The first window fell to 1.86 nA at tt and 8.86 nA at
+       fast_hot.
+     - power at tt and fast_hot, every window, with each block's current
