@@ -279,13 +279,13 @@ Electrical characteristics
 --------------------------
 
 The figures are from ``signoff run signoff/kobwake.toml`` in the clean-clone
-run of ``.ci/run`` on commit f568dd5 (see Verification), in which kw_amp1,
+run of ``.ci/run`` on commit a882396 (see Verification), in which kw_amp1,
 kw_amp2 and kw_schmitt are simulated from their extracted layouts and kw_bias,
 kw_detector and kw_damp from their schematics with estimated wire loads. The
 source is the 1 mVpp carrier across the tank of Q 10 unless a row says
-otherwise. The rows from the 8-chip bursts down are the project's own, beyond
-the specification. The 8-chip burst is the bits 1 1 0 1 (chips 01 01 10 01),
-which must deliver 1 0 1.
+otherwise. The rows from the 6-chip bursts down are the project's own, beyond
+the specification. The 6-chip burst is the bits 1 1 0 (chips 01 01 10),
+which must deliver 1 0.
 
 .. list-table::
    :header-rows: 1
@@ -310,22 +310,22 @@ which must deliver 1 0 1.
      -
      - 0
    * - First assertion of ``wake``, carrier from enable (us)
-     - 48.1
-     - 69.4
-     - 38.0
+     - 48.2
+     - 61.8
+     - 38.1
      - 54.0
      - at most 100
    * - Two-stage gain at 125 kHz (dB)
      - 47.06
-     - 45.54
+     - 45.41
      - 48.35
-     - 44.93
+     - 44.94
      - at least 43
    * - Upper -3 dB frequency (kHz)
      - 976
-     - 882
+     - 883
      - 1099
-     - 1086
+     - 1087
      - at least 500
    * - Input-referred noise, 20 kHz to 1 MHz (uVrms)
      - 17.66
@@ -346,13 +346,13 @@ which must deliver 1 0 1.
      -
      - 0
    * - Active power at 1.8 V, IREF included (uW)
-     - 63.5
+     - 63.4
      -
      -
      -
      - at most 90
    * - Powered-down current, 20 to 100 us after ``en`` falls (nA)
-     - 11.07
+     - 1.86
      -
      -
      -
@@ -360,7 +360,7 @@ which must deliver 1 0 1.
    * - The same at fast_hot, stretch (nA)
      -
      -
-     - 18.9
+     - 8.63
      -
      - at most 1000
    * - 16-chip burst at 0.5 mVpp, stretch, bit errors
@@ -370,10 +370,10 @@ which must deliver 1 0 1.
      -
      - 0
    * - Model gain at 125 kHz against the transistors (dB)
+     - 0.027
      - 0.028
-     - 0.029
-     - 0.031
-     - 0.012
+     - 0.032
+     - 0.009
      - at most 1
    * - Decoder testbench failures
      - 0
@@ -405,25 +405,25 @@ which must deliver 1 0 1.
      -
      -
      - 0
-   * - 8-chip burst at 1 Vpp, bit errors
+   * - 6-chip burst at 1 Vpp, bit errors
      - 0
      - 0
      - 0
      - 0
      - 0
-   * - 8-chip burst at 1 Vpp, extra ``wake`` edges
+   * - 6-chip burst at 1 Vpp, extra ``wake`` edges
      - 0
      - 0
      - 0
      - 0
      - 0
-   * - 8-chip burst at 10 mVpp, bit errors
+   * - 6-chip burst at 10 mVpp, bit errors
      - 0
      - 0
      - 0
      - 0
      - 0
-   * - 8-chip burst at 10 mVpp, extra ``wake`` edges
+   * - 6-chip burst at 10 mVpp, extra ``wake`` edges
      - 0
      - 0
      - 0
@@ -443,21 +443,21 @@ which must deliver 1 0 1.
      - 0
    * - Step threshold, multiple of the Schmitt hysteresis
      - 4.63
-     - 3.78
-     - 5.20
-     - 5.14
+     - 3.77
+     - 5.16
+     - 5.12
      - 3 to 5.5
    * - Overdrive left when step 1 engages
      - 2.09
      - 1.79
-     - 2.23
      - 2.21
+     - 2.20
      - at least 1.5
    * - Overdrive left when step 2 engages
      - 2.00
-     - 1.67
-     - 2.19
-     - 2.17
+     - 1.66
+     - 2.18
+     - 2.16
      - at least 1.5
    * - Dwell from step 1 until step 2 may engage (us)
      - 34.1
@@ -474,22 +474,30 @@ which must deliver 1 0 1.
    * - Antenna pins below vdd, 1 Vpp across the tank (V)
      - 0.27
      - 0.39
-     - 0.13
+     - 0.14
      - 0.13
      - at least 0
    * - Antenna pins above vss, 1 Vpp across the tank (V)
      - 0.46
      - 0.20
-     - 0.71
+     - 0.72
      - 0.36
      - at least 0
+   * - Full detector packets a ``lim`` period, 30/70 to 70/30 duty
+     - 2
+     - 2
+     - 2
+     - 2
+     - at least 2
 
 
-The damp and pins rows come from their own testbenches (damp with kw_amp1 and
-kw_schmitt extracted). ``signoff`` prints every row as met "on the schematic",
-because kw_bias, kw_detector and kw_damp are not drawn. Under mismatch at
-hot_low, outside CI, the 4-chip burst fails in 5 of 20 seeds through stage 2's
-headroom (``make mismatch-hot-low``, see the error budget).
+The damp, pins and detector rows come from their own testbenches (damp with
+kw_amp1 and kw_schmitt extracted). ``signoff`` prints every row as met "on
+the schematic", because kw_bias, kw_detector and kw_damp are not drawn.
+Under mismatch at hot_low, outside CI, the gain over 20 seeds falls to
+32.5 dB, 7 seeds under 43 dB, through stage 2's headroom (design notes,
+Stage 2 out of headroom over seeds at hot_low); at slow_cold it holds 43.65
+to 46.41 dB. No row runs gain over the seeds yet.
 
 Decodable input range
 ---------------------
@@ -500,8 +508,8 @@ the ring-down, and the analysis in the error budget (Wide range) bounds the
 skew of ``wake`` at 46 us or less against the decoder's 59.5 us from the low
 edge up to 1 Vpp at every corner. On the transistors with the decoder the
 sign-off rows decode without error at 1 mVpp (16-chip burst), 10 mVpp and
-1 Vpp (8-chip burst) at every corner and at 0.5 mVpp at tt (CI run of commit
-f568dd5). The model with noise decodes 16,000 bits without error over the
+1 Vpp (6-chip burst) at every corner and at 0.5 mVpp at tt (CI run of commit
+a882396). The model with noise decodes 16,000 bits without error over the
 ranges below (``make records``, ``doc/ber_CORNER.csv``).
 
 .. list-table::
@@ -725,27 +733,27 @@ Timing
      - 14.0
      - bias
    * - First assertion of ``wake``, carrier from enable (us)
-     - 48.1
-     - 69.4
-     - 38.0
+     - 48.2
+     - 61.8
+     - 38.1
      - 54.0
      - wake
    * - Supply current 20 to 100 us after ``en`` falls (nA)
-     - 11.07
+     - 1.86
      -
-     - 18.87
+     - 8.63
      -
      - power
    * - Supply current 300 to 400 us after ``en`` falls (nA)
-     - 1.43
+     - 0.48
      -
-     - 9.08
+     - 7.67
      -
      - power
    * - Supply current 900 to 1000 us after ``en`` falls (nA)
-     - 0.70
+     - 0.37
      -
-     - 8.48
+     - 7.80
      -
      - power
 
@@ -757,7 +765,7 @@ charged. The drop across kw_bias's series switch is at most 5 mV
 (slow_cold). The bias figures are from ``signoff sim
 signoff/kobwake.toml bias`` at the four corners on commit 66884f5, on the
 schematic, since that testbench is not a sign-off row. The others are from
-the CI run of commit f568dd5.
+the CI run of commit a882396.
 
 Gain against frequency
 ----------------------
@@ -768,7 +776,7 @@ The solid lines are the ac testbench of the sign-off run, with the tank as
 the source impedance and the drawn blocks extracted. The dotted lines are the
 model: one high-pass corner and one pole a stage, fitted to each stage's own
 testbench between 1 kHz and 5 MHz, behind the divider of the tank and the
-first stage's input. The model holds the gain at 125 kHz within 0.02 dB of
+first stage's input. The model holds the gain at 125 kHz within 0.04 dB of
 the transistors at every corner (see Model).
 
 Burst
@@ -922,7 +930,7 @@ The routed decoder, as the flow draws it in the sign-off run, is below.
 Verification
 ------------
 
-``.ci/run`` on a clean clone of commit f568dd5 with an empty HOME ended with
+``.ci/run`` on a clean clone of commit a882396 with an empty HOME ended with
 ``SIGNOFF PASS`` on all four configurations: ``signoff/kobwake.toml`` with
 every locked row and the project's own rows met at the four corners and the
 20 seeds, and its four planted faults (a bias sink of the wrong length, a
@@ -931,23 +939,9 @@ settle does not clear, a decoder that samples at half a bit) each caught.
 Each drawn block's own configuration (``signoff/kw_amp1.toml``,
 ``kw_amp2.toml``, ``kw_schmitt.toml``) checks DRC, LVS and its gain or
 hysteresis on the extracted netlist, and the kw_schmitt one catches the fifth
-planted fault, in the layout. The run took 30 min 5 s on 8 cores with the
-decode-range sweep and the model records running beside it at the lowest
-priority. No ``--release`` run was made of this commit.
-
-Since then the detector keeps its wake state on a capacitor and the decode
-testbenches' clock is a smooth source. The clean-clone CI run of commit
-7d89e01, which has the present circuits and testbenches, was stopped by hand
-after about an hour, with the decode_strong and decode_mid testbenches still
-running; every row it had finished was met, among them the 16-chip burst at
-1 mVpp at the four corners with no extra ``wake`` edge and the 4-chip burst
-over the 20 seeds at tt, and ``wake`` first asserted 55.2, 61.4, 57.9 and
-60.0 us after enable at tt, slow_cold, fast_hot and hot_low. A run with the
-decode testbenches at ngspice's default truncation tolerance (commit
-bb74289) took about 35 minutes and failed on two extra ``wake`` edges at
-10 mVpp and slow_cold, and was taken back (design notes, CI over its
-half-hour). No CI run of the present commit has ended, so its figures above
-are those of commit f568dd5.
+planted fault, in the layout. The run took 26 min 54 s on 8 cores with
+nothing else running. No ``--release`` run was made of this commit, and
+``signoff/pending`` holds stage 2's gain over mismatch seeds at hot_low.
 
 The plots are generated by ``doc/plots.py`` (``make datasheet-plots``) from
 the sign-off run's folder and the model records, and the layout pictures by

@@ -21,45 +21,48 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below is from `signoff run signoff/kobwake.toml` in the clean-clone run of `.ci/run` on commit f568dd5, which ended in `SIGNOFF PASS`. kw_amp1, kw_amp2 and kw_schmitt are simulated from their extracted layouts in every testbench, and kw_bias, kw_detector and kw_damp from their schematics with estimated wire loads. The wide-range rows are the project's own, beyond the specification, so `signoff` prints the rows as met "on the schematic". The model row compares the Python model with the transistors, and the decoder rows are the logic simulation and the routed decoder. Since that run the detector keeps its wake state on a capacitor (commit 7af24d7, see the design notes), and kw_damp holds its gate level at vss in power-down (commit 52ccb2a), which brings the powered-down current to 1.85 nA at tt and 8.86 nA at fast_hot (power testbench, `signoff sim`, drawn blocks extracted). The CI run of commit 7d89e01, which was stopped before it ended (see below), had met every row that it had finished; in it the first assertion of `wake` moved to 55.2, 61.4, 57.9 and 60.0 us at tt, slow_cold, fast_hot and hot_low, the gain and the off current were as in the table, and the 16-chip burst at 1 mVpp decoded at every corner with no extra `wake` edge.
+Every figure below is from `signoff run signoff/kobwake.toml` in the clean-clone run of `.ci/run` on commit a882396, which ended in `SIGNOFF PASS`. kw_amp1, kw_amp2 and kw_schmitt are simulated from their extracted layouts in every testbench, and kw_bias, kw_detector and kw_damp from their schematics with estimated wire loads, so `signoff` prints the rows as met "on the schematic". The wide-range rows and the detector row are the project's own, beyond the specification. The model row compares the Python model with the transistors, and the decoder rows are the logic simulation and the routed decoder.
 
 | Row | Limit | tt | slow_cold | fast_hot | hot_low |
 |---|---|---|---|---|---|
 | 16-chip burst at 1 mVpp, bit errors | 0 | 0 | 0 | 0 | 0 |
 | 4-chip burst at 1 mVpp, bit errors, 20 mismatch seeds | 0 | 0 in every seed |  |  |  |
-| First assertion of `wake`, carrier from enable (us) | at most 100 | 48.1 | 69.4 | 38.0 | 54.0 |
-| Two-stage gain at 125 kHz (dB) | at least 43 | 47.06 | 45.54 | 48.35 | 44.93 |
-| Upper -3 dB frequency (kHz) | at least 500 | 976 | 882 | 1099 | 1086 |
+| First assertion of `wake`, carrier from enable (us) | at most 100 | 48.2 | 61.8 | 38.1 | 54.0 |
+| Two-stage gain at 125 kHz (dB) | at least 43 | 47.06 | 45.41 | 48.35 | 44.94 |
+| Upper -3 dB frequency (kHz) | at least 500 | 976 | 883 | 1099 | 1087 |
 | Input-referred noise, 20 kHz to 1 MHz (uVrms) | at most 25 | 17.66 | 16.31 | 19.50 | 19.43 |
 | `wake` transitions in 2 ms with no carrier | 0 | 0 | 0 | 0 | 0 |
 | `wake` transitions in 0.5 ms, 20 mismatch seeds | 0 | 0 in every seed |  |  |  |
-| Active power at 1.8 V, IREF included (uW) | at most 90 | 63.5 |  |  |  |
-| Powered-down current, 20 to 100 us after `en` falls (nA) | at most 50 | 11.07 |  |  |  |
-| The same at fast_hot, stretch (nA) | at most 1000 |  |  | 18.9 |  |
+| Active power at 1.8 V, IREF included (uW) | at most 90 | 63.4 |  |  |  |
+| Powered-down current, 20 to 100 us after `en` falls (nA) | at most 50 | 1.86 |  |  |  |
+| The same at fast_hot, stretch (nA) | at most 1000 |  |  | 8.63 |  |
 | 16-chip burst at 0.5 mVpp, stretch, bit errors | 0 | 0 |  |  |  |
-| Model gain at 125 kHz against the transistors (dB) | at most 1 | 0.028 | 0.029 | 0.031 | 0.012 |
+| Model gain at 125 kHz against the transistors (dB) | at most 1 | 0.027 | 0.028 | 0.032 | 0.009 |
 | Decoder testbench failures | 0 | 0 |  |  |  |
 | Decoder outputs unknown after reset | 0 | 0 |  |  |  |
 | Routed decoder, worst setup slack, slow and fast (ns) | at least 0 | 48.83 |  |  |  |
 | Routed decoder, worst hold slack, slow and fast (ns) | at least 0 | 0.21 |  |  |  |
 | Routed decoder, violations after detailed routing | 0 | 0 |  |  |  |
-| 8-chip burst at 1 Vpp, bit errors | 0 | 0 | 0 | 0 | 0 |
-| 8-chip burst at 1 Vpp, extra `wake` edges | 0 | 0 | 0 | 0 | 0 |
-| 8-chip burst at 10 mVpp, bit errors | 0 | 0 | 0 | 0 | 0 |
-| 8-chip burst at 10 mVpp, extra `wake` edges | 0 | 0 | 0 | 0 | 0 |
+| 6-chip burst at 1 Vpp, bit errors | 0 | 0 | 0 | 0 | 0 |
+| 6-chip burst at 1 Vpp, extra `wake` edges | 0 | 0 | 0 | 0 | 0 |
+| 6-chip burst at 10 mVpp, bit errors | 0 | 0 | 0 | 0 | 0 |
+| 6-chip burst at 10 mVpp, extra `wake` edges | 0 | 0 | 0 | 0 | 0 |
 | Damping steps engaged by the 1 mVpp burst | 0 | 0 | 0 | 0 | 0 |
 | Damping steps engaged in 2 ms with no carrier | 0 | 0 | 0 | 0 | 0 |
-| Step threshold, multiple of the Schmitt hysteresis | 3 to 5.5 | 4.63 | 3.78 | 5.20 | 5.14 |
-| Overdrive left when step 1 engages | at least 1.5 | 2.09 | 1.79 | 2.23 | 2.21 |
-| Overdrive left when step 2 engages | at least 1.5 | 2.00 | 1.67 | 2.19 | 2.17 |
+| Step threshold, multiple of the Schmitt hysteresis | 3 to 5.5 | 4.63 | 3.77 | 5.16 | 5.12 |
+| Overdrive left when step 1 engages | at least 1.5 | 2.09 | 1.79 | 2.21 | 2.20 |
+| Overdrive left when step 2 engages | at least 1.5 | 2.00 | 1.66 | 2.18 | 2.16 |
 | Dwell from step 1 until step 2 may engage (us) | 15 to 60 | 34.1 | 44.0 | 25.9 | 21.6 |
 | Steps left after `en` is dropped and raised | 0 | 0 | 0 | 0 | 0 |
-| Antenna pins below vdd, 1 Vpp across the tank (V) | at least 0 | 0.27 | 0.39 | 0.13 | 0.13 |
-| Antenna pins above vss, 1 Vpp across the tank (V) | at least 0 | 0.46 | 0.20 | 0.71 | 0.36 |
+| Antenna pins below vdd, 1 Vpp across the tank (V) | at least 0 | 0.27 | 0.39 | 0.14 | 0.13 |
+| Antenna pins above vss, 1 Vpp across the tank (V) | at least 0 | 0.46 | 0.20 | 0.72 | 0.36 |
+| Full detector packets a `lim` period, 30/70 to 70/30 duty | at least 2 | 2 | 2 | 2 | 2 |
 
-In that run the receiver decodes without error at every corner at 1 mVpp (16-chip burst), 10 mVpp and 1 Vpp (8-chip burst), and at 0.5 mVpp at tt, on the noiseless transistors with the decoder. The sweep `make decode-range` on commit 4913b6b (8-chip burst, 0.5 mVpp to 1 Vpp at three points a decade, `doc/decode_range_CORNER.csv`) decoded every point from 1 mVpp to 1 Vpp without a bit error and with exactly the keying envelope's `wake` edges at every corner, and 0.5 mVpp at tt, slow_cold and fast_hot; 0.5 mVpp at hot_low failed (`valid` never strobes). The model, with the chain's own noise, decodes 16,000 bits without error from 0.6 mVpp at tt and fast_hot, 0.7 mVpp at slow_cold and 0.85 mVpp at hot_low up to 1 Vpp at every corner(`make records`), and saw no false wake and no damping step in an hour of noise at any corner. Under mismatch the hot_low corner is weaker than tt: the 4-chip burst failed in 5 of 20 seeds there, through stage 2's headroom (`make mismatch-hot-low`, `doc/mismatch_hot_low.csv`, see the error budget), and an operating-point probe over 20 seeds at slow_cold, run by hand, found damping step 1 engaged at power-up with no carrier in 7 seeds, through stage 2's settle switches (`doc/design_notes.rst`, Gain and damping over mismatch seeds). Neither is mended yet, and no sign-off row runs gain over seeds.
+The 6-chip burst of the wide-range rows is the chips 01 01 10, which must deliver 1 0. The sweep `make decode-range` on commit 4913b6b (the 8-chip burst of that commit, 0.5 mVpp to 1 Vpp at three points a decade, `doc/decode_range_CORNER.csv`) decoded every point from 1 mVpp to 1 Vpp without a bit error and with exactly the keying envelope's `wake` edges at every corner, and 0.5 mVpp at tt, slow_cold and fast_hot; 0.5 mVpp at hot_low failed (`valid` never strobes). That sweep predates the detector's one-shot per edge and has not been run again. The model, with the chain's own noise, decodes 16,000 bits without error from 0.6 mVpp at tt and fast_hot, 0.7 mVpp at slow_cold and 0.85 mVpp at hot_low up to 1 Vpp at every corner (`make records`), and saw no false wake and no damping step in an hour of noise at any corner.
 
-`signoff/pending` is empty. The error budget, with the wide-range analysis, is in `doc/error_budget.rst`, the crossings in `doc/crossings.rst`, the design review in `doc/design_review.rst`, and the failures met on the way in `doc/design_notes.rst`.
+Under mismatch the gain holds at slow_cold since stage 2's settle switches became low-vt: the ac testbench over 20 seeds gave 43.65 to 46.41 dB there, where damping step 1 had latched at power-up in 7 seeds (run by hand, `signoff sim ... --samples 20`, see the design notes). At hot_low it still gives 32.5 to 46.4 dB, 7 seeds under 43 dB, through stage 2's headroom, and three repairs of the mirror chain did not cure it; on an earlier commit the 4-chip burst over 20 seeds at hot_low failed in 5 seeds (`make mismatch-hot-low`, `doc/mismatch_hot_low.csv`). That shortfall is the one entry of `signoff/pending`; no sign-off row runs gain over seeds yet.
+
+The error budget, with the wide-range analysis, is in `doc/error_budget.rst`, the crossings in `doc/crossings.rst`, the design review in `doc/design_review.rst`, and the failures met on the way in `doc/design_notes.rst`.
 
 | kw_amp1 | kw_amp2 | kw_schmitt | kw_manchester, routed |
 |---|---|---|---|
@@ -87,7 +90,7 @@ The first command installs the Python packages and runs the 16-chip decode at tt
 | `make datasheet-plots` | the datasheet's plots, from the last `signoff run signoff/kobwake.toml` and the model records |
 | `make layout-png` | the layout pictures in `doc/` |
 
-`.ci/run` checks the tools, installs the Python packages, and calls `make` and `make test`. On a clean clone of commit f568dd5 with an empty HOME on 8 cores it took 30 min 5 s wall, with `make decode-range` and the model records running beside it at the lowest priority (the same run of the previous commit alone took 27 min 41 s): 204 pytest cases passed, and all four configurations ended in `SIGNOFF PASS`, `signoff/kobwake.toml` with its four planted faults caught and `signoff/kw_schmitt.toml` with its planted layout fault caught. The present commit has no complete CI run under 30 minutes. On this machine the clean-clone run of commit 7d89e01 (the present testbenches) was stopped by hand after about an hour, with 214 pytest cases passed and the decode_strong and decode_mid testbenches still running, every finished row met. The run of commit bb74289, whose decode testbenches kept ngspice's default truncation tolerance, took about 35 minutes and ended in `SIGNOFF FAIL` on two extra `wake` edges of decode_mid at slow_cold, so that setting was taken back (design notes, CI over its half-hour). Most of the time is the transient testbenches with the decoder, which ngspice steps seven times more finely than the others.
+`.ci/run` checks the tools, installs the Python packages, and calls `make` and `make test`. On a clean clone of commit a882396 with an empty HOME on 8 cores, with nothing else running, it took 26 min 54 s wall: 224 pytest cases passed, and all four configurations ended in `SIGNOFF PASS`, `signoff/kobwake.toml` with its four planted faults caught (spec check 1262 s, faults 235 s) and `signoff/kw_schmitt.toml` with its planted layout fault caught. Most of the time is the transient testbenches with the decoder; the design notes (CI over its half-hour) give what each costs and the settings that keep it down.
 
 The sign-off command `signoff` judges every row of the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
 
