@@ -11,8 +11,9 @@ RECORD_CORNERS := tt slow_cold fast_hot hot_low
 MODEL_RUN := build/records/model
 
 RANGE_TARGETS := $(foreach corner,$(RECORD_CORNERS),decode-range-$(corner))
+MISMATCH_TARGETS := $(foreach corner,$(RECORD_CORNERS),mismatch-seeds-$(corner))
 
-.PHONY: all setup decode decode-range $(RANGE_TARGETS) mismatch-hot-low layout-png test pytest signoff clean model-parameters records datasheet-plots
+.PHONY: all setup decode decode-range $(RANGE_TARGETS) mismatch-seeds $(MISMATCH_TARGETS) mismatch-seeds-strong layout-png test pytest signoff clean model-parameters records datasheet-plots
 
 all: $(COSIM) $(LAYOUTS)
 
@@ -40,9 +41,16 @@ decode-range: $(RANGE_TARGETS)
 $(RANGE_TARGETS): decode-range-%: $(COSIM) $(LAYOUTS)
 	$(PYTHON) bench/decode_range.py --corner $* --alone 0.5,1,2 --output doc/decode_range_$*.csv
 
-# the 4-chip mismatch burst over 20 seeds at hot_low, outside CI (about 4 CPU minutes a seed)
-mismatch-hot-low: $(COSIM) $(LAYOUTS)
-	$(PYTHON) bench/mismatch_seeds.py --corner hot_low --samples 20 --output doc/mismatch_hot_low.csv
+# the 4-chip burst at 1 mVpp over 20 seeds at every corner, then the 16-chip
+# burst at 1 Vpp over 20 seeds at hot_low, outside CI: make -j 4 mismatch-seeds.
+# A seed that fails is written down with its reason, so make goes on.
+mismatch-seeds: $(MISMATCH_TARGETS) mismatch-seeds-strong
+
+$(MISMATCH_TARGETS): mismatch-seeds-%: $(COSIM) $(LAYOUTS)
+	-$(PYTHON) bench/mismatch_seeds.py --corner $* --samples 20 --jobs 2 --output doc/mismatch_$*.csv
+
+mismatch-seeds-strong: $(MISMATCH_TARGETS)
+	-$(PYTHON) bench/mismatch_seeds.py --strong --corner hot_low --samples 20 --jobs 8 --output doc/mismatch_strong_hot_low.csv
 
 # doc/CELL_layout.png from each drawn cell
 layout-png: $(LAYOUTS)

@@ -7,12 +7,17 @@ from pathlib import Path
 
 import measure
 import waveform
+from decode_range import source_state
 
 CONFIG = "signoff/kobwake.toml"
 FIGURES = ("bit_errors", "quiet_transitions", "swing_mv")
+STRONG_FIGURES = ("bit_errors", "first_assert_us", "extra_wake_edges", "damp_steps")
 SEED = re.compile(r"^\.option seed=(\d+)", re.MULTILINE)
 VDD = re.compile(r"^\.param vdd=([0-9.eE+-]+)", re.MULTILINE)
 STOP = 1.1e-3
+
+# 13.55 uA peak across the tank gives 1 Vpp at resonance
+STRONG_AMPLITUDE = "1.355e-05"
 
 
 def figure(text, name):
@@ -34,27 +39,51 @@ def analog(folder, deck):
     return {"bit_errors": None, "quiet_transitions": quiet, "swing_mv": swing}
 
 
-def outcome(folder):
+# the first rise of wake, in us from enable, read from the record whether or
+# not the seed decoded
+def first_wake_us(folder, deck):
+    found = VDD.search(deck)
+    if not found:
+        return None
+    try:
+        data = waveform.read(folder / "mismatch.dat", measure.BENCHES["mismatch"].columns, STOP)
+    except waveform.WaveformError:
+        return None
+    moment = measure.first_rising(data["time"], data["v(wake)"], float(found.group(1)) / 2)
+    return None if moment is None else moment * 1e6
+
+
+def seed_and_post(folder):
     deck = folder / "run.sp"
     post = folder / "post.log"
     run = folder / "run.log"
     if not deck.exists():
-        return None, {}, "no run folder"
+        return None, None, "no run folder"
     found = SEED.search(deck.read_text())
     seed = int(found.group(1)) if found else None
     if seed is None:
-        return None, {}, "deck names no seed"
+        return None, None, "deck names no seed"
     if not post.exists():
         if run.exists():
             for line in run.read_text().splitlines():
                 if "Error" in line:
-                    return seed, {}, "run voided: " + line.strip()
-        return seed, {}, "run gave no measurement"
-    text = post.read_text()
+                    return seed, None, "run voided: " + line.strip()
+        return seed, None, "run gave no measurement"
+    return seed, post.read_text(), None
+
+
+def outcome(folder):
+    seed, text, reason = seed_and_post(folder)
+    if reason:
+        return seed, {}, reason
+    deck = (folder / "run.sp").read_text()
     values = {name: figure(text, name) for name in FIGURES}
     if any(value is None for value in values.values()):
         last = text.strip().splitlines()[-1] if text.strip() else "measurement printed nothing"
-        return seed, analog(folder, deck.read_text()) or values, "failed: " + last.removeprefix("measure: ")
+        values = analog(folder, deck) or values
+        values["first_wake_us"] = first_wake_us(folder, deck)
+        return seed, values, "failed: " + last.removeprefix("measure: ")
+    values["first_wake_us"] = first_wake_us(folder, deck)
     if values["bit_errors"] != 0:
         return seed, values, "bit errors"
     if values["quiet_transitions"] != 0:
@@ -62,49 +91,97 @@ def outcome(folder):
     return seed, values, "decoded"
 
 
+# the 16-chip burst at 1 Vpp, judged as the decode testbench judges it
+def strong_outcome(folder):
+    seed, text, reason = seed_and_post(folder)
+    if reason:
+        return seed, {}, reason
+    values = {name: figure(text, name) for name in STRONG_FIGURES}
+    if any(value is None for value in values.values()):
+        last = text.strip().splitlines()[-1] if text.strip() else "measurement printed nothing"
+        return seed, values, "failed: " + last.removeprefix("measure: ")
+    if values["bit_errors"] != 0:
+        return seed, values, "bit errors"
+    if values["extra_wake_edges"] != 0:
+        return seed, values, f"{values['extra_wake_edges']:+.0f} wake edges against the envelope"
+    return seed, values, "decoded"
+
+
 def cell(value, digits):
     return "" if value is None else f"{value:.{digits}f}"
 
 
+def sample_folder(out, bench, corner, sample):
+    matches = sorted((out / "spec" / bench).glob(f"{corner}*_sample_{sample}"))
+    return matches[0] if len(matches) == 1 else out / "spec" / bench / f"{corner}_sample_{sample}"
+
+
 def main():
-    parser = argparse.ArgumentParser(description="The 4-chip mismatch burst over fixed seeds at one corner.")
+    parser = argparse.ArgumentParser(description="The 4-chip mismatch burst, or the 16-chip burst at 1 Vpp, "
+                                                 "over fixed seeds at one corner.")
     parser.add_argument("--corner", default="hot_low")
     parser.add_argument("--samples", type=int, default=20)
+    parser.add_argument("--strong", action="store_true", help="the 16-chip burst at 1 Vpp in place of the 4-chip one")
     parser.add_argument("--jobs", default="2", help="cores for signoff sim")
     parser.add_argument("--reuse", action="store_true", help="read the run folders of an earlier run without simulating")
     parser.add_argument("--output", required=True)
     options = parser.parse_args()
 
-    out = Path("build") / "signoff" / f"mismatch_{options.corner}"
+    bench = "decode" if options.strong else "mismatch"
+    out = Path("build") / "signoff" / f"mismatch_{'strong_' if options.strong else ''}{options.corner}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", options.corner,
+               "--samples", str(options.samples), "-j", options.jobs, "--out", str(out)]
+    if options.strong:
+        command += ["--at", f"amplitude={STRONG_AMPLITUDE}"]
 
     # a failing seed makes signoff sim exit non-zero, so each seed is read
-    # back from its own run folder instead
+    # back from its own run folder instead. signoff refuses an output folder
+    # that holds files it did not write, so the source state is taken first
+    # and written after
+    source_file = out / "source"
     if not options.reuse:
-        subprocess.run(["signoff", "sim", CONFIG, "mismatch", "--corner", options.corner,
-                        "--samples", str(options.samples), "-j", options.jobs, "--out", str(out)])
+        source = source_state()
+        subprocess.run(command)
+        out.mkdir(parents=True, exist_ok=True)
+        source_file.write_text(source + "\n")
+    source = source_file.read_text().strip() if source_file.exists() else "an unrecorded commit"
 
-    rows = []
-    for sample in range(1, options.samples + 1):
-        folder = out / "spec" / "mismatch" / f"{options.corner}_sample_{sample}"
-        rows.append(outcome(folder))
+    judge = strong_outcome if options.strong else outcome
+    rows = [judge(sample_folder(out, bench, options.corner, sample)) for sample in range(1, options.samples + 1)]
 
+    make = "make mismatch-seeds"
+    blocks = "kw_amp1, kw_amp2 and kw_schmitt extracted, kw_bias, kw_detector and kw_damp schematic"
     with open(options.output, "w") as stream:
-        stream.write(f"# generated by bench/mismatch_seeds.py --corner {options.corner} --samples {options.samples} "
-                     f"(make mismatch-{options.corner.replace('_', '-')}), kw_amp1, kw_amp2 and kw_schmitt extracted, "
-                     "kw_bias and kw_detector schematic\n")
-        stream.write("seed,bit_errors,quiet_transitions,swing_mv,status\n")
-        for seed, values, status in rows:
-            stream.write(",".join([
-                "" if seed is None else str(seed),
-                cell(values.get("bit_errors"), 0),
-                cell(values.get("quiet_transitions"), 0),
-                cell(values.get("swing_mv"), 1),
-                status.replace(",", ";"),
-            ]) + "\n")
+        if options.strong:
+            stream.write(f"# generated by bench/mismatch_seeds.py --strong --corner {options.corner} "
+                         f"--samples {options.samples} ({make}) on {source}, 16-chip burst at 1 Vpp, {blocks}\n")
+            stream.write("seed,bit_errors,first_wake_us,extra_wake_edges,damp_steps,status\n")
+            for seed, values, status in rows:
+                stream.write(",".join([
+                    "" if seed is None else str(seed),
+                    cell(values.get("bit_errors"), 0),
+                    cell(values.get("first_assert_us"), 1),
+                    cell(values.get("extra_wake_edges"), 0),
+                    cell(values.get("damp_steps"), 0),
+                    status.replace(",", ";"),
+                ]) + "\n")
+        else:
+            stream.write(f"# generated by bench/mismatch_seeds.py --corner {options.corner} --samples {options.samples} "
+                         f"({make}) on {source}, 4-chip burst at 1 mVpp from 625 us, {blocks}\n")
+            stream.write("seed,bit_errors,first_wake_us,quiet_transitions,swing_mv,status\n")
+            for seed, values, status in rows:
+                stream.write(",".join([
+                    "" if seed is None else str(seed),
+                    cell(values.get("bit_errors"), 0),
+                    cell(values.get("first_wake_us"), 1),
+                    cell(values.get("quiet_transitions"), 0),
+                    cell(values.get("swing_mv"), 1),
+                    status.replace(",", ";"),
+                ]) + "\n")
 
     failed = [row for row in rows if row[2] != "decoded"]
-    print(f"mismatch_seeds: {len(rows) - len(failed)} of {len(rows)} seeds decoded without false wake "
-          f"at {options.corner}; {options.output}")
+    print(f"mismatch_seeds: {len(rows) - len(failed)} of {len(rows)} seeds decoded at {options.corner}; "
+          f"{options.output}")
     return 1 if failed else 0
 
 

@@ -497,7 +497,9 @@ the schematic", because kw_bias, kw_detector and kw_damp are not drawn.
 Under mismatch at hot_low, outside CI, the gain over 20 seeds falls to
 32.5 dB, 7 seeds under 43 dB, through stage 2's headroom (design notes,
 Stage 2 out of headroom over seeds at hot_low); at slow_cold it holds 43.65
-to 46.41 dB. No row runs gain over the seeds yet.
+to 46.41 dB. No row runs gain over the seeds yet. The 4-chip burst at 1 mVpp
+over 20 seeds (``make -j 4 mismatch-seeds``, commit ecda89b) decodes in every
+seed at tt, slow_cold and fast_hot and in 17 of 20 at hot_low.
 
 Decodable input range
 ---------------------

@@ -890,7 +890,10 @@ More area does not cure that; a loop that limits the load drop at hot, with
 its own stability testbench at every corner, or a stack with more room is
 the repair, and it is not built. The gain row over the seeds is therefore
 not in ``signoff/kobwake.toml``, and the shortfall stands in
-``signoff/pending``.
+``signoff/pending``. The 4-chip burst at 1 mVpp over the 20 seeds
+(``make -j 4 mismatch-seeds``, commit ecda89b) failed at hot_low in seeds 9,
+11 and 19, the three of lowest gain, where ``wake`` never asserts, and
+decoded in every seed at the other three corners.
 
 Detector packets lost on short phases of lim
 --------------------------------------------

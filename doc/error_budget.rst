@@ -301,13 +301,18 @@ is why its drop at hot_low is the larger.
 Mismatch at hot_low
 -------------------
 
-The 4-chip mismatch burst at 1 mVpp was run once over the 20 seeds at hot_low,
-outside CI: ``make mismatch-hot-low``, which runs ``signoff sim
-signoff/kobwake.toml mismatch --corner hot_low --samples 20 -j 2`` on commit
-15844ef with kw_amp1, kw_amp2 and kw_schmitt extracted and writes
-``doc/mismatch_hot_low.csv``. Fifteen seeds deliver their bit without error
-and with no transition in the quiet half millisecond. Five seeds (2, 3, 6, 16
-and 17) never assert ``wake``, so the decoder never strobes.
+The 4-chip mismatch burst at 1 mVpp runs over the 20 seeds at every corner
+outside CI (``make -j 4 mismatch-seeds``, ``doc/mismatch_CORNER.csv``, commit
+ecda89b, kw_amp1, kw_amp2 and kw_schmitt extracted). Every seed decodes at
+tt, slow_cold and fast_hot, with ``wake`` first asserted 653 to 670 us from
+enable, 28 to 45 us after the first carrier chip starts at 625 us. At hot_low
+17 seeds decode, seed 16 asserting as late as 722.5 us, and three (9, 11 and
+19) never assert ``wake``, so the decoder never strobes. Their Schmitt input
+swing in the burst is 29.5 to 50.9 mV against 61.0 to 119.3 mV in the seeds
+that decode, and the ac testbench puts exactly those three lowest (34.7, 32.5
+and 39.2 dB, commit d293d10). On commit 15844ef, before stage 2's low-vt
+settle switches and the detector's one-shot per edge, five seeds (2, 3, 6,
+16 and 17) failed there; the rest of this section is from that commit.
 
 The Schmitt offset does not explain them. Their Schmitt input swing in the
 burst is 14.5 to 60.2 mV against 70.9 to 118.1 mV in the seeds that decode,

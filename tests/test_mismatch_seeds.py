@@ -63,3 +63,33 @@ def test_voided_run_fails(tmp_path):
 
 def test_missing_folder_fails(tmp_path):
     assert mismatch_seeds.outcome(tmp_path / "absent") == (None, {}, "no run folder")
+
+
+def test_first_wake_read_from_record(tmp_path):
+    folder = run_folder(tmp_path, post="quiet_transitions = 0\nbit_errors = 0\nswing_mv = 90\n")
+    time = np.linspace(0, 1.1e-3, 1101)
+    wake = 1.62 * (time > 660e-6)
+    rows = [" time v(wake) v(data) v(valid) schm"]
+    rows += [f" {t:.9e} {level:.9e} 0 0 0" for t, level in zip(time, wake)]
+    (folder / "mismatch.dat").write_text("\n".join(rows) + "\n")
+    seed, values, status = mismatch_seeds.outcome(folder)
+    assert status == "decoded"
+    assert abs(values["first_wake_us"] - 660.5) < 0.6
+
+
+def test_strong_seed_decodes(tmp_path):
+    folder = run_folder(tmp_path, post="delivered bits: 1 0 1 0 0 1 0\nbit_errors = 0\nfirst_assert_us = 237.5\n"
+                                       "extra_wake_edges = 0\ndamp_steps = 2\n")
+    seed, values, status = mismatch_seeds.strong_outcome(folder)
+    assert (seed, status) == (7, "decoded")
+    assert values["damp_steps"] == 2
+
+
+def test_strong_extra_edges_fail(tmp_path):
+    folder = run_folder(tmp_path, post="bit_errors = 0\nfirst_assert_us = 237.5\nextra_wake_edges = 2\ndamp_steps = 2\n")
+    assert mismatch_seeds.strong_outcome(folder)[2] == "+2 wake edges against the envelope"
+
+
+def test_strong_silent_seed_fails(tmp_path):
+    folder = run_folder(tmp_path, post="measure: valid never strobes\n")
+    assert mismatch_seeds.strong_outcome(folder)[2] == "failed: valid never strobes"
