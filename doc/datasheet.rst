@@ -499,7 +499,9 @@ Under mismatch at hot_low, outside CI, the gain over 20 seeds falls to
 Stage 2 out of headroom over seeds at hot_low); at slow_cold it holds 43.65
 to 46.41 dB. No row runs gain over the seeds yet. The 4-chip burst at 1 mVpp
 over 20 seeds (``make -j 4 mismatch-seeds``, commit ecda89b) decodes in every
-seed at tt, slow_cold and fast_hot and in 17 of 20 at hot_low.
+seed at tt, slow_cold and fast_hot and in 17 of 20 at hot_low, and the
+16-chip burst at 1 Vpp over the seeds at hot_low decodes in every seed with
+both damping steps engaged.
 
 Decodable input range
 ---------------------

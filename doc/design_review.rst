@@ -322,7 +322,7 @@ of the range sweep at 2 mVpp and slow_cold read around the last chips.
        notes, Stage 2 out of headroom over seeds at hot_low); kw_amp2's
        configuration (DRC, LVS, stage2); ``make -j 4 mismatch-seeds`` on
        commit ecda89b: every seed decodes at tt, slow_cold and fast_hot, 17
-       of 20 at hot_low
+       of 20 at hot_low, and the 1 Vpp burst in every seed at hot_low
    * - N2
      - At 2 mVpp and slow_cold the detector was reported to fire full
        packets on falling ``lim`` edges only, with the delay from carrier

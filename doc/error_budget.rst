@@ -312,7 +312,12 @@ swing in the burst is 29.5 to 50.9 mV against 61.0 to 119.3 mV in the seeds
 that decode, and the ac testbench puts exactly those three lowest (34.7, 32.5
 and 39.2 dB, commit d293d10). On commit 15844ef, before stage 2's low-vt
 settle switches and the detector's one-shot per edge, five seeds (2, 3, 6,
-16 and 17) failed there; the rest of this section is from that commit.
+16 and 17) failed there; the rest of this section is from that commit. The
+16-chip burst at 1 Vpp over the same seeds at hot_low
+(``doc/mismatch_strong_hot_low.csv``) decodes in every seed with both
+damping steps engaged, no extra ``wake`` edge, and ``wake`` first asserted
+236.3 to 237.1 us from enable, so no seed with less swing failed to engage a
+step in a strong field.
 
 The Schmitt offset does not explain them. Their Schmitt input swing in the
 burst is 14.5 to 60.2 mV against 70.9 to 118.1 mV in the seeds that decode,
