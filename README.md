@@ -90,7 +90,7 @@ The first command installs the Python packages and runs the 16-chip decode at tt
 | `make datasheet-plots` | the datasheet's plots, from the last `signoff run signoff/kobwake.toml` and the model records |
 | `make layout-png` | the layout pictures in `doc/` |
 
-`.ci/run` checks the tools, installs the Python packages, and calls `make` and `make test`. On a clean clone of commit a882396 with an empty HOME on 8 cores, with nothing else running, it took 26 min 54 s wall: 224 pytest cases passed, and all four configurations ended in `SIGNOFF PASS`, `signoff/kobwake.toml` with its four planted faults caught (spec check 1262 s, faults 235 s) and `signoff/kw_schmitt.toml` with its planted layout fault caught. Most of the time is the transient testbenches with the decoder; the design notes (CI over its half-hour) give what each costs and the settings that keep it down.
+`.ci/run` checks the tools, installs the Python packages, and calls `make` and `make test`. On a clean clone of commit a882396 with an empty HOME on 8 cores, with nothing else running, it took 26 min 54 s wall: 224 pytest cases passed, and all four configurations ended in `SIGNOFF PASS`, `signoff/kobwake.toml` with its four planted faults caught (spec check 1262 s, faults 235 s) and `signoff/kw_schmitt.toml` with its planted layout fault caught. Most of the time is the transient testbenches with the decoder; the design notes (CI over its half-hour) give what each costs and the settings that keep it down. The same run of commit 702f6f3, whose later changes are documents, records and the mismatch-seed script outside CI, passed in 24 min 49 s with 228 pytest cases.
 
 The sign-off command `signoff` judges every row of the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
 
