@@ -286,7 +286,9 @@ def pulse_widths(time, pulse, threshold, start, end):
 def measure_detector(record):
     widths = {}
     for duty in PACKET_DUTIES:
-        data = waveform.read(Path(record.folder) / f"detector_{duty}.dat", ("time", "v(xdut.pulse)"), PACKET_STOP)
+        # the bench's own record is the 50 % run
+        data = record.data if duty == 50 else waveform.read(
+            Path(record.folder) / f"detector_{duty}.dat", ("time", "v(xdut.pulse)"), PACKET_STOP)
         widths[duty] = pulse_widths(data["time"], data["v(xdut.pulse)"], record.threshold, *PACKET_WINDOW)
     if widths[50].size == 0:
         raise MeasureError("no discharge pulse at 50 % duty")

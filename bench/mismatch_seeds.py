@@ -38,8 +38,7 @@ def record(folder, deck):
 
 # a seed that never strobes still has its quiet count and swing, read from
 # its record with the bench's own measurement
-def analog(folder, deck):
-    read = record(folder, deck)
+def analog(read):
     if read is None:
         return None
     try:
@@ -51,8 +50,7 @@ def analog(folder, deck):
 
 # the first rise of wake, in us from enable, read from the record whether or
 # not the seed decoded
-def first_wake_us(folder, deck):
-    read = record(folder, deck)
+def first_wake_us(read):
     if read is None:
         return None
     moment = measure.first_rising(read.data["time"], read.data["v(wake)"], read.threshold)
@@ -82,14 +80,14 @@ def outcome(folder):
     seed, text, reason = seed_and_post(folder)
     if reason:
         return seed, {}, reason
-    deck = (folder / "run.sp").read_text()
+    read = record(folder, (folder / "run.sp").read_text())
     values = {name: figure(text, name) for name in FIGURES}
     if any(value is None for value in values.values()):
         last = text.strip().splitlines()[-1] if text.strip() else "measurement printed nothing"
-        values = analog(folder, deck) or values
-        values["first_wake_us"] = first_wake_us(folder, deck)
+        values = analog(read) or values
+        values["first_wake_us"] = first_wake_us(read)
         return seed, values, "failed: " + last.removeprefix("measure: ")
-    values["first_wake_us"] = first_wake_us(folder, deck)
+    values["first_wake_us"] = first_wake_us(read)
     if values["bit_errors"] != 0:
         return seed, values, "bit errors"
     if values["quiet_transitions"] != 0:
