@@ -63,4 +63,33 @@ xnsb gn settle vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 
 xpsa gp settleb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 xpsb gn settleb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 
+* load-drop limiter: at 125 C and 1.62 V the nominal drop left the pair
+* 0.19 V, and a tail a few percent high over mismatch put the pair in
+* triode (up to 14 dB of gain lost); the loop cuts the tail back once the
+* pair's headroom falls to about 0.29 V at 125 C, and at the other corners
+* the headroom is 0.53 V or more and the loop stays off
+* headroom sense: gates on the outputs, sources on the pair's source, so the
+* sum of their currents follows the outputs' common mode less the source,
+* and a differential swing cancels in the sum; 5/0.5 sinks 12 nA each at
+* 0.29 V and 125 C, and loads the outputs with a few fF
+xnla ld outn src vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnlb ld outp src vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* reference, about 1/26 of the bias diode (19 nA at 27 C, 25 nA at 125 C);
+* l=16 because a narrow short pfet gave five times its width ratio; the
+* sense pair sinks all of it while the headroom is above the hold, and only
+* the rest reaches xnld
+xplr ld ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the rest, mirrored eight times (fingers of xnld's width) off the tail
+* diode: at most 200 nA of its 730 nA at 125 C, so the tail can never be
+* cut off; a tail cut off lifts src, and the sense pair in triode would drag
+* ld up with it and hold that state
+* l=16 keeps ld above 0.45 V, so the sense pair stays saturated
+xnld ld ld vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnst ntd ld vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=16 nf=8 ad=0.4872 as=0.6090 pd=5.68 ps=7.10
+* the loop's dominant pole on ld, against poles near 1 MHz at the outputs
+* and the tail gate: 0.8 pF beside xnst's gate gives 76 to 85 degrees of
+* phase margin and a 64 to 78 kHz crossover at the four corners, and ld
+* charges in about 20 us at enable
+xcl1 ld vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
 .ends kw_amp2
