@@ -31,11 +31,12 @@ set num_threads=1
 * the step latches hold either state at dc and only settle clears them
 optran 0 0 0 100n 100u 0
 
-* stack from vss: tail, pair, load drop
+* stack from vss: tail, pair, load drop, at the outputs' common mode
 op
+let common = 0.5 * (v(outp) + v(outn))
 let tail_v = v(xdut.src)
-let pair_v = v(outp) - v(xdut.src)
-let drop_v = v(vdd) - v(outp)
+let pair_v = common - v(xdut.src)
+let drop_v = v(vdd) - common
 print tail_v pair_v drop_v
 
 ac lin 1 125k 125k
