@@ -261,6 +261,18 @@ via3 13.0 $ygn
 via2 12.3 $ygn
 horizontal m3 12.3 13.0 $ygn 0.5
 
+# limiter sense pair between dummies, drain ld in the middle
+set xsense -18.0
+set xld -23.0
+device sense sky130_fd_pr__nfet_01v8 $xsense $ypair w 5 l 0.5 nf 4 guard 0
+dummy n $xsense $ypair 5 0.5 4 0 0
+dummy n $xsense $ypair 5 0.5 4 3 4
+foreach k {0 1 3 4} { via1 [strip $xsense 0.5 4 $k] 40.3 }
+horizontal m2 [strip $xsense 0.5 4 0] -11.75 40.3 0.4
+via1 [strip $xsense 0.5 4 2] 42.0
+horizontal m2 $xld [strip $xsense 0.5 4 2] 42.0 0.4
+via2 $xld 42.0
+
 ring p -56.5 30.5 64.0 46.4
 
 # loads, ABBA between dummies, two segments each
@@ -297,6 +309,15 @@ foreach {i edge side} {0 -2.9 1 5 2.9 -1} {
 vertical m1 -2.815 46.4 47.6 0.3
 vertical m1 2.815 46.4 47.6 0.3
 
+# outputs to the sense gates
+foreach {j i y} {1 1 47.6 2 3 46.9} {
+    set xgate [finger $xsense 0.5 4 $j]
+    set ygate [gatevia n $xgate $ypair 5 1]
+    vertical m2 $xgate $ygate $y 0.32
+    horizontal m2 $xgate [segment $i] $y 0.32
+    via2 [segment $i] $y
+}
+
 # replica resistor
 set yreplica 84.0
 set replicatop [expr {$yreplica + 32.5 - 0.08}]
@@ -316,6 +337,7 @@ horizontal m1 64.0 66.89 38.0 0.3
 
 # pmos mirror, pd and ptm in the middle
 set ypmos 152.0
+set xwell -57.5
 set ynmos 168.5
 device pmir sky130_fd_pr__pfet_01v8 0 $ypmos w 8 l 4 nf 14 guard 0
 gatebar p 0 $ypmos 8 4 14 1 12 -1
@@ -329,7 +351,7 @@ foreach k {0 1 3 5 7 9 11 13 14} { via1 [strip 0 4 14 $k] $yvdd }
 foreach k {2 4 10 12} { via1 [strip 0 4 14 $k] $yvcm }
 horizontal m2 -30.03 30.03 $yvdd 0.4
 horizontal m2 -35.25 35.25 $yvcm 0.4
-horizontal m1 -41.0 -30.03 $yvdd 0.4
+horizontal m1 $xwell -30.03 $yvdd 0.4
 horizontal m1 30.03 48.0 $yvdd 0.4
 rect m1 4.175 [expr {$ypmos - 4.3}] 4.405 [expr {$ypmos - 3.95}]
 via1 -4.29 $yntd
@@ -431,8 +453,73 @@ via3 20.5 $ysrep
 horizontal m3 5.5 20.5 $ysrep 0.5
 vertical m4 20.5 [expr {$replicatop + 0.9}] $ysrep 0.5
 
+# limiter reference at the well's left end, gate on ib
+set xref -47.0
+device plr sky130_fd_pr__pfet_01v8 $xref $ypmos w 1 l 16 nf 1 guard 0
+set yref [gatevia p $xref $ypmos 1 -1]
+vertical m2 $xref $yib $yref 0.32
+horizontal m1 $xwell [strip $xref 16 1 0] $ypmos 0.4
+set xrefdrain [strip $xref 16 1 1]
+via1 $xrefdrain $ypmos
+via2 $xrefdrain $ypmos
+
+# steal device and its diode, three rows of three 0.42/16 fingers
+# the diode is the first finger of row 0, its gate tied to its own drain strip
+set xsteal -35.5
+set ysteal 140.5
+set xntd -9.5
+foreach {row nets} {0 {ld vss ntd vss} 1 {vss ntd vss ntd} 2 {vss ntd vss ntd}} {
+    set y [expr {$ysteal - 3.0 * $row}]
+    device steal$row sky130_fd_pr__nfet_01v8 $xsteal $y w 0.42 l 16 nf 3 guard 0
+    gatebar n $xsteal $y 0.42 16 3 0 2 1
+    set above [expr {$row == 1 ? "ntd" : "vss"}]
+    for {set k 0} {$k < 4} {incr k} {
+        set net [lindex $nets $k]
+        if {$net eq "ld"} continue
+        set xstrip [strip $xsteal 16 3 $k]
+        via1 $xstrip $y
+        vertical m2 $xstrip $y [expr {$net eq $above ? $y + 1.5 : $y - 1.5}] 0.32
+    }
+    via2 $xld [gatevia n $xld $y 0.42 1]
+}
+dummy n $xsteal $ysteal 0.42 16 3 0 0
+foreach y [list [expr {$ysteal + 1.5}] [expr {$ysteal - 4.5}]] {
+    horizontal m2 -62.5 [strip $xsteal 16 3 3] $y 0.4
+    via1 -62.5 $y
+}
+foreach y [list [expr {$ysteal - 1.5}] [expr {$ysteal - 7.5}]] {
+    horizontal m2 [strip $xsteal 16 3 0] $xntd $y 0.4
+    via2 $xntd $y
+}
+ring p -62.5 [expr {$ysteal - 9.0}] -8.5 [expr {$ysteal + 2.5}]
+
+# the ring is tied to the vss line at x = -80, because the bias resistor's
+# guard ring carries no metal1 this close to its corner
+horizontal m1 -80.0 -62.5 140.0 0.3
+
+# ntd down from the mirror's drain line
+vertical m3 $xntd [expr {$ysteal - 7.5}] $yntd 0.3
+horizontal m3 $xntd -3.6 $yntd 0.5
+
+# ld from the sense pair and the reference
+set ytop [expr {$ysteal + 0.74}]
+vertical m3 $xld 42.0 $ytop 0.3
+via2 $xrefdrain [gatevia n $xrefdrain $ysteal 0.42 1]
+vertical m3 $xrefdrain $ytop $ypmos 0.3
+
+# ld capacitor below the rows, bottom plate to the ring
+set xcl -42.0
+set ycl 117.0
+device cl1 sky130_fd_pr__cap_mim_m3_1 $xcl $ycl w 20 l 20
+vertical m4 $xcl 126.0 129.0 1.0
+horizontal m4 $xcl $xld 129.0 1.0
+via3 $xld 129.0
+vertical m3 -50.0 127.0 [expr {$ysteal - 9.0}] 1.0
+via2 -50.0 [expr {$ysteal - 9.0}]
+via1 -50.0 [expr {$ysteal - 9.0}]
+
 # well and rings at the top
-ring n -41.0 $ywell 48.0 [expr {$ypmos + 7.0}]
+ring n $xwell $ywell 48.0 [expr {$ypmos + 7.0}]
 ring p -41.0 [expr {$ynmos - 5.5}] 48.0 [expr {$ynmos + 5.5}]
 horizontal m1 -80.0 -41.0 [expr {$ynmos - 2.5}] 0.4
 vertical m1 -80.0 133.45 [expr {$ynmos - 2.5}] 0.4
