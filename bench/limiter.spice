@@ -36,17 +36,17 @@ set num_threads=1
 * the pull from -3 to 4 uA walks the headroom down into the loop's hold at
 * every corner; the loop holds where the slope falls to a quarter of the
 * loads' own
-dc ipull -3u 4u 50n
+dc ipull -3u 4u 100n
 let head = 0.5 * (v(outp) + v(outn)) - v(xdut.src)
 let slope = deriv(head)
 let n = length(head)
-* pull 0 is point 60
-let headroom_v = head[60]
-let k = 4
+* pull 0 is point 30
+let headroom_v = head[30]
+let k = 3
 let kon = 0
 while k < n
   if kon = 0
-    if slope[k] > 0.25 * slope[2]
+    if slope[k] > 0.25 * slope[1]
       let kon = k
     end
   end
@@ -58,10 +58,10 @@ if kon = 0
 end
 * closed: 0.2 uA into the hold; open: 1.5 uA before it, where the sense pair
 * sinks all of the reference
-let pull_on = -3e-6 + kon * 50e-9 + 0.2e-6
+let pull_on = -3e-6 + kon * 100e-9 + 0.2e-6
 let pull_off = pull_on - 1.7e-6
-let held_v = head[kon + 4]
-let hold_slope = slope[kon + 4] / slope[2]
+let held_v = head[kon + 2]
+let hold_slope = slope[kon + 2] / slope[1]
 print headroom_v held_v hold_slope
 set pon = "$&pull_on"
 set poff = "$&pull_off"
