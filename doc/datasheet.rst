@@ -35,6 +35,14 @@ stage keeps its gain (gm/Id) I R within about 1 dB over process and
 temperature. Every stage is AC-coupled at its input, so no offset is carried
 forward and none is trimmed.
 
+The PTAT drop leaves stage 2's pair little room at 125 C and 1.62 V, where a
+tail a few percent high over mismatch would put the pair in triode. Stage 2
+therefore senses its outputs' common mode against its pair's source and cuts
+its tail back once the pair's headroom falls to about 0.29 V. Since the gain
+of a weak-inversion pair hardly changes between 0.26 and 0.41 V of headroom,
+the limiter costs no gain where it acts, and elsewhere it only draws its
+reference of about 20 nA.
+
 The detector is the demodulator. Each edge of the limited carrier removes a
 fixed charge packet from a capacitor that a mirrored current recharges, and
 ``wake`` is high while the capacitor is held low. The assert delay and the
@@ -91,12 +99,17 @@ cleared, and every node returns to a rail or to a common-mode level. ``settle`` 
 comes up with ``en`` already high. The off current settles within a few tens
 of microseconds (see Timing).
 
-The chain holds no feedback amplifier and no self-biased block. Every current
-is a mirror of IREF, which the host supplies, and every bias level is a diode
-or resistor drop from that current, so there is no loop whose stability must
-be shown and no zero-current state from which a start-up circuit must lift
-the chain. The common mode of each stage comes from a local replica of its
-pair and tail, which is open-loop.
+Every current is a mirror of IREF, which the host supplies, and every bias
+level is a diode or resistor drop from that current, so there is no
+zero-current state from which a start-up circuit must lift the chain. The
+common mode of each stage comes from a local replica of its pair and tail,
+which is open-loop. The one loop is stage 2's load-drop limiter. It can take
+at most about a quarter of the tail, so it cannot hold the tail off. At tt,
+slow_cold and fast_hot it stays open, since the pair's headroom at rest
+(0.51 to 0.84 V) is above the level it holds there (0.30 to 0.50 V). Its
+stability is shown by
+the limiter testbench, which pulls the outputs' common mode down until the
+loop holds at every corner (see Electrical characteristics).
 
 Pins
 ----

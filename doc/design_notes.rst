@@ -886,14 +886,86 @@ hot_low, each in a scratch copy:
 No single mirror carries the spread. Stage 2's stack at hot_low leaves the
 tail 0.18 V and the pair 0.16 V under a 1.28 V load drop, so an error of a
 few percent in the drop or in the source level puts the pair into triode.
-More area does not cure that; a loop that limits the load drop at hot, with
-its own stability testbench at every corner, or a stack with more room is
-the repair, and it is not built. The gain row over the seeds is therefore
-not in ``signoff/kobwake.toml``, and the shortfall stands in
-``signoff/pending``. The 4-chip burst at 1 mVpp over the 20 seeds
+More area does not cure that. The 4-chip burst at 1 mVpp over the 20 seeds
 (``make -j 4 mismatch-seeds``, commit ecda89b) failed at hot_low in seeds 9,
 11 and 19, the three of lowest gain, where ``wake`` never asserts, and
-decoded in every seed at the other three corners.
+decoded in every seed at the other three corners. The repair is the
+load-drop limiter of the next section.
+
+Load-drop limiter in stage 2
+----------------------------
+
+The stage2 testbench with the reference current swept at hot_low
+(schematics, commit 905254e, by hand) placed the nominal point past the
+peak of the gain. Stage 2 gave 23.47 dB with the pair at 0.26 V, 22.87 dB
+at the nominal 0.19 V and 16.2 dB at 0.10 V, while the gain hardly moved
+between 0.26 and 0.41 V. Less drop at hot therefore costs nothing, and only
+the seeds whose tail runs high need it, so stage 2 now cuts its own tail
+back once the pair's headroom falls to about 0.29 V. A pair of sense
+devices with gates on the outputs and sources on the pair's source sinks a
+small reference current while the headroom is above that level; the rest
+of the reference is mirrored eight times off the tail diode. At tt,
+slow_cold and fast_hot the headroom stays at 0.5 V or more and the loop
+takes nothing.
+
+The first cuts failed four ways, all on the schematics by hand in a
+scratch tree:
+
+* Without a capacitor on the loop's internal node ``ld`` the loop
+  oscillated. The stage2 testbench at hot_low with the reference 6 percent
+  high swung the outputs' common mode between 1.03 and 1.21 V with a period
+  near 6 us. A loop-gain probe (the steal device's gate driven at the
+  operating point, ``ld`` loaded by a copy of it) gave 19.8 dB at dc and a
+  3 MHz crossover with the phase at -171 degrees. A 0.8 pF MIM unit on
+  ``ld`` now sets the dominant pole.
+* The reference pfet, drawn 0.5/4 for a thirty-second of the bias diode,
+  gave about a fifth (100 nA at tt, 116 nA at slow_cold), and a steal
+  device drawn as one 3.36 um finger against the 0.42 um diode mirrored far
+  more than eight times. With the sense pair removed the tail stopped at
+  every corner. A stopped tail lifts the pair's source to 0.79 V, and the
+  sense pair, then in triode, drags ``ld`` up with it, so that state holds
+  itself. The reference is now 1/16 (19 nA at tt, 25 nA at 125 C) and the
+  steal device eight fingers of the diode's width, so the loop can take at
+  most 200 nA of the 730 nA the tail diode carries at 125 C.
+* With the diode at l=4, ``ld`` sat 0.1 V above the pair's source and the
+  sense pair ran in triode, so the level it held moved with the reference.
+  At l=16 ``ld`` stays above 0.45 V.
+* The reference's 100 nA through the sense pair into the pair's source cost
+  stage 2 0.04 to 0.12 dB at the corners where the loop is off (stage2
+  testbench). At 19 nA the loss is 0.02 dB.
+
+The limiter testbench pulls a common-mode current out of both outputs and
+sweeps it from -3 to 4 uA, so the loop takes hold at every corner. Its loop
+gain follows from the outputs' common-mode impedance with the loop holding
+and with it open, 1.7 uA earlier in the sweep. With kw_amp1, kw_amp2 and
+kw_schmitt extracted (``signoff sim``, commit 678af50) it gave 19.8 to
+21.5 dB of loop gain, a 62 to 86 kHz crossover and 77 to 83 degrees of phase
+margin at the four corners, and held the headroom at 0.42, 0.50, 0.30 and
+0.30 V at tt, slow_cold, fast_hot and hot_low. The headroom at rest was
+0.735, 0.845, 0.508 and 0.287 V.
+
+Over 20 seeds with the same blocks extracted the ac testbench gave 44.53
+to 46.38 dB at hot_low (commit 1ba1f06), against 32.5 to 46.4 dB before.
+The stage2 testbench over the seeds at hot_low (commit 5a0e472) gave the
+pair 0.273 to 0.293 V and the load drop 1.142 to 1.160 V, against 0.08 V
+and 1.366 V in the worst seed before.
+
+The first extraction did not match in LVS (kw_amp2's configuration): a
+device of the steal rows reached vss only through the substrate, because
+the rows' tap ring was tied to the bias resistor's guard ring near its
+corner, where that ring carries no metal1. The ring is now tied to the vss
+line on the left edge of the cell.
+
+Operating point with 1 us steps
+-------------------------------
+
+To save CI time the ac testbench's transient operating point was taken in
+1 us steps instead of 100 ns. On the schematics this moved the gain by at
+most 0.03 dB in 40 percent less time, but with the drawn blocks extracted
+(commit f8db71e) seed 11 at hot_low gave 39.2 dB and a 113 kHz bandwidth:
+the coarse steps passed over settle, and damping step 1 was latched at the
+operating point. With 100 ns steps the same seed gives 46.1 dB and no step,
+and the testbench is back at 100 ns.
 
 Detector packets lost on short phases of lim
 --------------------------------------------

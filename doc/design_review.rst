@@ -312,17 +312,19 @@ of the range sweep at 2 mVpp and slow_cold read around the last chips.
        standard-vt settle switches hardly conduct at vcm there.
      - serious
      - The settle switches of stage 2 are low-vt (nfet 0.42/0.15, pfet
-       0.55/0.35): slow_cold gives 43.65 to 46.41 dB over the seeds with no
-       step engaged. At hot_low three repairs of the mirror chain (more
-       area in kw_bias, in the host reference, in the tail diode) left 5 to
-       7 seeds under 43 dB, as the stack leaves the pair 0.16 V under a
-       1.28 V drop. A loop that limits the drop at hot is the repair; not
-       built, and kept in ``signoff/pending``.
-     - ac with ``--samples 20`` at slow_cold and hot_low, by hand (design
-       notes, Stage 2 out of headroom over seeds at hot_low); kw_amp2's
-       configuration (DRC, LVS, stage2); ``make -j 4 mismatch-seeds`` on
-       commit ecda89b: every seed decodes at tt, slow_cold and fast_hot, 17
-       of 20 at hot_low, and the 1 Vpp burst in every seed at hot_low
+       0.55/0.35), so no step latches at slow_cold. Three repairs of the
+       mirror chain (more area in kw_bias, in the host reference, in the
+       tail diode) left 5 to 7 seeds under 43 dB at hot_low, as the stack
+       left the pair 0.16 V under a 1.28 V drop. Stage 2 now limits its own
+       load drop: a sense pair on the outputs cuts the tail back once the
+       pair's headroom falls to about 0.29 V, with 77 to 83 degrees of
+       phase margin at the four corners. The ac testbench over 20 seeds
+       gives 44.53 to 46.38 dB at hot_low and at least 44.04 dB at every
+       corner, extracted.
+     - ``gain_seeds`` (ac, 20 seeds, four corners), ``limiter_headroom``,
+       ``limiter_phase_margin`` and ``chain_margin`` in
+       ``signoff/kobwake.toml``; kw_amp2's configuration (DRC, LVS,
+       stage2); MISMATCH_SEEDS_REVIEW
    * - N2
      - At 2 mVpp and slow_cold the detector was reported to fire full
        packets on falling ``lim`` edges only, with the delay from carrier

@@ -272,7 +272,8 @@ The load drop is PTAT, so the supply is shortest against it at 125 C and
 1.62 V. Without mismatch each stage keeps its tail and pair at 4.5 UT
 (0.154 V) or more there.
 The figures are from an operating point in the stage1 and stage2 testbenches,
-extracted.
+extracted (stage 1 on commit 15844ef, stage 2 with its load-drop limiter on
+commit 678af50).
 
 .. list-table::
    :header-rows: 1
@@ -288,74 +289,104 @@ extracted.
      - 1.222 V
      - 23.0 dB
    * - stage 2, nmos pair, loads to vdd
-     - 0.171 V
-     - 0.167 V
-     - 1.282 V
-     - 22.4 dB
+     - 0.183 V
+     - 0.287 V
+     - 1.150 V
+     - 23.3 dB
 
-At tt the same stack is 0.132, 0.764 and 0.904 V for stage 1 and 0.130,
-0.733 and 0.937 V for stage 2. Stage 2's drawn tail, 22 separate fingers,
-carries about 4 percent more than the schematic's multi-finger device, which
-is why its drop at hot_low is the larger.
+At tt the same stack is 0.132, 0.764 and 0.904 V for stage 1 and 0.132,
+0.733 and 0.935 V for stage 2. At hot_low stage 2's limiter holds the drop
+at 1.150 V, where without it the drop was 1.282 V and left the pair 0.167 V
+(22.4 dB). Stage 2's drawn tail, 22 separate fingers, carries about 4 percent
+more than the schematic's multi-finger device.
 
-Mismatch at hot_low
--------------------
+Stage 2 over mismatch
+---------------------
 
-The 4-chip mismatch burst at 1 mVpp runs over the 20 seeds at every corner
-outside CI (``make -j 4 mismatch-seeds``, ``doc/mismatch_CORNER.csv``, commit
-ecda89b, kw_amp1, kw_amp2 and kw_schmitt extracted). Every seed decodes at
-tt, slow_cold and fast_hot, with ``wake`` first asserted 653 to 670 us from
-enable, 28 to 45 us after the first carrier chip starts at 625 us. At hot_low
-17 seeds decode, seed 16 asserting as late as 722.5 us, and three (9, 11 and
-19) never assert ``wake``, so the decoder never strobes. Their Schmitt input
-swing in the burst is 29.5 to 50.9 mV against 61.0 to 119.3 mV in the seeds
-that decode, and the ac testbench puts exactly those three lowest (34.7, 32.5
-and 39.2 dB, commit d293d10). On commit 15844ef, before stage 2's low-vt
-settle switches and the detector's one-shot per edge, five seeds (2, 3, 6,
-16 and 17) failed there; the rest of this section is from that commit. The
-16-chip burst at 1 Vpp over the same seeds at hot_low
-(``doc/mismatch_strong_hot_low.csv``) decodes in every seed with both
-damping steps engaged, no extra ``wake`` edge, and ``wake`` first asserted
-236.3 to 237.1 us from enable, so no seed with less swing failed to engage a
-step in a strong field.
+Stage 2's load drop follows its tail current, which reaches it through a
+chain of mirrors from the host's reference, so a tail error common to both
+loads moves the pair's headroom. The stage2 testbench over 20 seeds
+(``signoff sim signoff/kobwake.toml stage2 --corner CORNER --samples 20``,
+commit 5a0e472, kw_amp1, kw_amp2 and kw_schmitt extracted) gives the figures
+below. The tail sigma is the relative sigma of the mean of the two load
+drops, which the loads' own mismatch hardly moves, and the headroom is the
+pair's drain-source voltage at the outputs' common mode.
 
-The Schmitt offset does not explain them. Their Schmitt input swing in the
-burst is 14.5 to 60.2 mV against 70.9 to 118.1 mV in the seeds that decode,
-and the ac testbench over the same seeds at hot_low (``signoff sim
-signoff/kobwake.toml ac --corner hot_low --samples 20 -j 2``, commit 15844ef,
-extracted) puts exactly those five below 43 dB.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tail sigma
+     - Load drop, mean and sigma
+     - Pair headroom, mean and sigma
+     - Headroom at 4 sigma
+     - Stage-2 gain over the seeds
+   * - tt
+     - 3.9 %
+     - 0.940 V, 36.5 mV
+     - 0.729 V, 40.6 mV
+     - 0.567 V
+     - 23.68 to 24.57 dB
+   * - slow_cold
+     - 5.2 %
+     - 0.682 V, 35.3 mV
+     - 0.839 V, 39.4 mV
+     - 0.682 V
+     - 22.54 to 23.73 dB
+   * - fast_hot
+     - 2.9 %
+     - 1.300 V, 37.4 mV
+     - 0.503 V, 41.6 mV
+     - 0.337 V
+     - 24.27 to 24.82 dB
+   * - hot_low
+     - 0.46 %, held by the limiter
+     - 1.151 V, 5.3 mV
+     - 0.287 V, 5.3 mV
+     - 0.266 V
+     - 23.29 to 23.40 dB
+
+At hot_low the load-drop limiter holds the pair near 0.29 V, so the tail's
+own spread (3.4 % there before the limiter, commit 15844ef) no longer
+reaches the pair. Without it the nominal pair kept 0.167 V, under 4 sigma of
+that spread, and the worst seed kept 65 mV.
+
+The two-stage gain over the same 20 seeds (ac testbench, ``--samples 20``,
+extracted, commit 678af50 at tt, slow_cold and fast_hot and 1ba1f06 at
+hot_low, both with the circuits of 5a0e472) is held by the ``gain_seeds``
+row of ``signoff/kobwake.toml``.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Two-stage gain over 20 seeds
-     - Seeds below 43 dB
+     - Before the limiter (commit 15844ef)
    * - tt
+     - 46.07 to 47.86 dB
      - 46.0 to 48.1 dB
-     - none
    * - slow_cold
+     - 44.04 to 46.54 dB
      - 43.9 to 46.8 dB
-     - none
    * - fast_hot
+     - 47.72 to 48.81 dB
      - 47.7 to 49.0 dB
-     - none
    * - hot_low
+     - 44.53 to 46.38 dB
      - 28.6 to 46.3 dB
-     - 2, 3, 6, 16, 17 (28.6 to 40.8 dB)
 
-Stage 2 loses its headroom. The stage2 testbench was run over the same seeds
-at hot_low (``--samples 20``, commit 15844ef, extracted) from a copy that also
-prints the drop at the second output, which the project does not keep. The
-mean of the two load drops has a sigma of 44 mV, 3.4 percent of its 1.29 V,
-against 10 mV for their difference. An error common to both sides is one of
-the tail current, from the chain of mirrors that sets it, and not one of the
-pair. The nominal 0.167 V left to the pair is under 4 sigma of that spread,
-and in the worst seed the pair keeps 65 mV and stage 2 gives 6.2 dB. At the
-other corners the same seeds move the two-stage gain by at most 1.6 dB from
-its value without mismatch. The mismatch rows of the specification run at tt
-alone and the gain row without mismatch, so no row fails, and the stage-2
-stack at hot_low is not fixed yet.
+The chain testbench drives the pins from an ideal source, so that the
+damping steps do not lower the drive, and reads the swing across stage 2's
+outputs that engages step 1 on a slow ramp, then the swing at 10 mVpp and at
+1 Vpp. Over 20 seeds (commit 5a0e472, extracted) the margin of the 1 Vpp
+swing, smaller polarity, over the threshold is at least 1397, 1122, 1501 and
+1192 mV at tt, slow_cold, fast_hot and hot_low, with the threshold 194 to
+274, 143 to 225, 264 to 352 and 259 to 322 mV. At 10 mVpp, where the chain is
+not yet saturated at hot_low, the margin is at least 715, 556, 515 and 22 mV,
+so step 1 engages at 10 mVpp in every seed. The ``chain_margin`` row holds the 1 Vpp margin at
+every corner without mismatch.
+
+MISMATCH_SEEDS_RESULTS
 
 Wake time
 ---------
