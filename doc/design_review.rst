@@ -324,7 +324,9 @@ of the range sweep at 2 mVpp and slow_cold read around the last chips.
      - ``gain_seeds`` (ac, 20 seeds, four corners), ``limiter_headroom``,
        ``limiter_phase_margin`` and ``chain_margin`` in
        ``signoff/kobwake.toml``; kw_amp2's configuration (DRC, LVS,
-       stage2); MISMATCH_SEEDS_REVIEW
+       stage2); ``make -j 4 mismatch-seeds`` on
+       commit 678af50: the 4-chip burst at 1 mVpp decodes in every seed at
+       every corner, and the 1 Vpp burst in every seed at hot_low
    * - N2
      - At 2 mVpp and slow_cold the detector was reported to fire full
        packets on falling ``lim`` edges only, with the delay from carrier

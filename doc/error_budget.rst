@@ -386,7 +386,20 @@ not yet saturated at hot_low, the margin is at least 715, 556, 515 and 22 mV,
 so step 1 engages at 10 mVpp in every seed. The ``chain_margin`` row holds the 1 Vpp margin at
 every corner without mismatch.
 
-MISMATCH_SEEDS_RESULTS
+The 4-chip burst at 1 mVpp over the 20 seeds runs at every corner outside CI
+(``make -j 4 mismatch-seeds``, ``doc/mismatch_CORNER.csv``, commit 678af50,
+kw_amp1, kw_amp2 and kw_schmitt extracted). Every seed decodes at every
+corner, with no ``wake`` transition in the quiet window before the burst.
+``wake`` first asserts 657.5 to 666.4, 661.5 to 678.8, 654.0 to 661.5 and
+661.5 to 669.8 us from enable at tt, slow_cold, fast_hot and hot_low, 29 to
+54 us after the first carrier chip starts at 625 us, and the Schmitt input
+swing in the burst is 101.0 to 147.6, 47.0 to 125.3, 122.3 to 168.1 and
+98.5 to 130.1 mV. Before the limiter (commit ecda89b) seeds 9, 11 and 19
+never asserted ``wake`` at hot_low, with 29.5 to 50.9 mV of swing. The
+16-chip burst at 1 Vpp over the same seeds at hot_low
+(``doc/mismatch_strong_hot_low.csv``, commit 35492f7, the same circuits)
+decodes in every seed with both damping steps engaged, no extra ``wake``
+edge, and ``wake`` first asserted 236.4 to 237.1 us from enable.
 
 Wake time
 ---------
