@@ -507,14 +507,14 @@ which must deliver 1 0.
 The damp, pins and detector rows come from their own testbenches (damp with
 kw_amp1 and kw_schmitt extracted). ``signoff`` prints every row as met "on
 the schematic", because kw_bias, kw_detector and kw_damp are not drawn.
-Under mismatch at hot_low, outside CI, the gain over 20 seeds falls to
-32.5 dB, 7 seeds under 43 dB, through stage 2's headroom (design notes,
-Stage 2 out of headroom over seeds at hot_low); at slow_cold it holds 43.65
-to 46.41 dB. No row runs gain over the seeds yet. The 4-chip burst at 1 mVpp
-over 20 seeds (``make -j 4 mismatch-seeds``, commit ecda89b) decodes in every
-seed at tt, slow_cold and fast_hot and in 17 of 20 at hot_low, and the
-16-chip burst at 1 Vpp over the seeds at hot_low decodes in every seed with
-both damping steps engaged.
+Over 20 mismatch seeds, extracted, the two-stage gain is 46.07 to 47.86,
+44.04 to 46.54, 47.72 to 48.81 and 44.53 to 46.38 dB at tt, slow_cold,
+fast_hot and hot_low (ac testbench with ``--samples 20``, commits 678af50
+and 1ba1f06), which the ``gain_seeds`` row holds. Outside CI the 4-chip
+burst at 1 mVpp over the seeds (``make -j 4 mismatch-seeds``, commit
+678af50) decodes in every seed at every corner, and the 16-chip burst at
+1 Vpp over the seeds at hot_low decodes in every seed with both damping
+steps engaged.
 
 Decodable input range
 ---------------------

@@ -60,7 +60,7 @@ Every figure below is from `signoff run signoff/kobwake.toml` in the clean-clone
 
 The 6-chip burst of the wide-range rows is the chips 01 01 10, which must deliver 1 0. The sweep `make decode-range` on commit 4913b6b (the 8-chip burst of that commit, 0.5 mVpp to 1 Vpp at three points a decade, `doc/decode_range_CORNER.csv`) decoded every point from 1 mVpp to 1 Vpp without a bit error and with exactly the keying envelope's `wake` edges at every corner, and 0.5 mVpp at tt, slow_cold and fast_hot; 0.5 mVpp at hot_low failed (`valid` never strobes). That sweep predates the detector's one-shot per edge and has not been run again. The model, with the chain's own noise, decodes 16,000 bits without error from 0.6 mVpp at tt and fast_hot, 0.7 mVpp at slow_cold and 0.85 mVpp at hot_low up to 1 Vpp at every corner (`make records`), and saw no false wake and no damping step in an hour of noise at any corner.
 
-Under mismatch the gain holds at slow_cold since stage 2's settle switches became low-vt: the ac testbench over 20 seeds gave 43.65 to 46.41 dB there, where damping step 1 had latched at power-up in 7 seeds (run by hand, `signoff sim ... --samples 20`, drawn blocks extracted, see the design notes). At hot_low it still gives 32.5 to 46.4 dB, 7 seeds under 43 dB, through stage 2's headroom, and three repairs of the mirror chain did not cure it. The 4-chip burst at 1 mVpp over 20 seeds (`make -j 4 mismatch-seeds` on commit ecda89b, drawn blocks extracted, `doc/mismatch_CORNER.csv`) decodes in every seed at tt, slow_cold and fast_hot, and in 17 of 20 at hot_low, where the three seeds of lowest gain never assert `wake`. The 16-chip burst at 1 Vpp over the same seeds at hot_low (`doc/mismatch_strong_hot_low.csv`) decodes in every seed, with both damping steps engaged and no extra `wake` edge. That shortfall is the one entry of `signoff/pending`; no sign-off row runs gain over seeds yet.
+Under mismatch the gain holds at every corner. Stage 2 limits its own load drop, so that at hot_low, where the PTAT drop leaves its pair little room, a tail a few percent high over mismatch no longer puts the pair in triode. The ac testbench over 20 seeds (`signoff sim ... ac --samples 20`, drawn blocks extracted) gives 46.07 to 47.86, 44.04 to 46.54, 47.72 to 48.81 and 44.53 to 46.38 dB at tt, slow_cold, fast_hot and hot_low (commits 678af50 and 1ba1f06), against 32.5 to 46.4 dB at hot_low before the limiter, and the `gain_seeds` row holds it. The 4-chip burst at 1 mVpp over the 20 seeds (`make -j 4 mismatch-seeds` on commit 678af50, drawn blocks extracted, `doc/mismatch_CORNER.csv`) decodes in every seed at every corner, and the 16-chip burst at 1 Vpp over the same seeds at hot_low (`doc/mismatch_strong_hot_low.csv`) decodes in every seed, with both damping steps engaged and no extra `wake` edge. `signoff/pending` is empty.
 
 The error budget, with the wide-range analysis, is in `doc/error_budget.rst`, the crossings in `doc/crossings.rst`, the design review in `doc/design_review.rst`, and the failures met on the way in `doc/design_notes.rst`.
 
