@@ -292,7 +292,7 @@ Electrical characteristics
 --------------------------
 
 The figures are from ``signoff run signoff/kobwake.toml`` in the clean-clone
-run of ``.ci/run`` on commit a882396 (see Verification), in which kw_amp1,
+run of ``.ci/run`` on commit bb3fc94 (see Verification), in which kw_amp1,
 kw_amp2 and kw_schmitt are simulated from their extracted layouts and kw_bias,
 kw_detector and kw_damp from their schematics with estimated wire loads. The
 source is the 1 mVpp carrier across the tank of Q 10 unless a row says
@@ -323,28 +323,28 @@ which must deliver 1 0.
      -
      - 0
    * - First assertion of ``wake``, carrier from enable (us)
-     - 48.2
-     - 61.8
+     - 48.1
+     - 61.7
      - 38.1
-     - 54.0
+     - 41.9
      - at most 100
    * - Two-stage gain at 125 kHz (dB)
-     - 47.06
-     - 45.41
-     - 48.35
-     - 44.94
+     - 47.05
+     - 45.39
+     - 48.34
+     - 46.21
      - at least 43
    * - Upper -3 dB frequency (kHz)
-     - 976
-     - 883
-     - 1099
-     - 1087
+     - 966
+     - 872
+     - 1091
+     - 1180
      - at least 500
    * - Input-referred noise, 20 kHz to 1 MHz (uVrms)
      - 17.66
      - 16.31
      - 19.50
-     - 19.43
+     - 19.44
      - at most 25
    * - ``wake`` transitions in 2 ms with no carrier
      - 0
@@ -373,7 +373,7 @@ which must deliver 1 0.
    * - The same at fast_hot, stretch (nA)
      -
      -
-     - 8.63
+     - 10.57
      -
      - at most 1000
    * - 16-chip burst at 0.5 mVpp, stretch, bit errors
@@ -383,10 +383,10 @@ which must deliver 1 0.
      -
      - 0
    * - Model gain at 125 kHz against the transistors (dB)
-     - 0.027
-     - 0.028
-     - 0.032
-     - 0.009
+     - 0.018
+     - 0.019
+     - 0.024
+     - 0.021
      - at most 1
    * - Decoder testbench failures
      - 0
@@ -487,11 +487,11 @@ which must deliver 1 0.
    * - Antenna pins below vdd, 1 Vpp across the tank (V)
      - 0.27
      - 0.39
-     - 0.14
+     - 0.13
      - 0.13
      - at least 0
    * - Antenna pins above vss, 1 Vpp across the tank (V)
-     - 0.46
+     - 0.45
      - 0.20
      - 0.72
      - 0.36
@@ -502,6 +502,30 @@ which must deliver 1 0.
      - 2
      - 2
      - at least 2
+   * - Two-stage gain at 125 kHz, least of 20 mismatch seeds (dB)
+     - 46.07
+     - 44.04
+     - 47.72
+     - 44.53
+     - at least 43
+   * - Stage 2 pair headroom at rest (V)
+     - 0.735
+     - 0.845
+     - 0.508
+     - 0.287
+     - at least 0.25
+   * - Phase margin of stage 2's load-drop loop (degrees)
+     - 78.6
+     - 76.7
+     - 83.0
+     - 82.2
+     - at least 45
+   * - Stage 2 swing at 1 Vpp above the step-1 threshold (mV)
+     - 1450
+     - 1182
+     - 1566
+     - 1227
+     - at least 100
 
 
 The damp, pins and detector rows come from their own testbenches (damp with
@@ -526,7 +550,7 @@ skew of ``wake`` at 46 us or less against the decoder's 59.5 us from the low
 edge up to 1 Vpp at every corner. On the transistors with the decoder the
 sign-off rows decode without error at 1 mVpp (16-chip burst), 10 mVpp and
 1 Vpp (6-chip burst) at every corner and at 0.5 mVpp at tt (CI run of commit
-a882396). The model with noise decodes 16,000 bits without error over the
+bb3fc94). The model with noise decodes 16,000 bits without error over the
 ranges below (``make records``, ``doc/ber_CORNER.csv``).
 
 .. list-table::
@@ -750,27 +774,27 @@ Timing
      - 14.0
      - bias
    * - First assertion of ``wake``, carrier from enable (us)
-     - 48.2
-     - 61.8
+     - 48.1
+     - 61.7
      - 38.1
-     - 54.0
+     - 41.9
      - wake
    * - Supply current 20 to 100 us after ``en`` falls (nA)
      - 1.86
      -
-     - 8.63
+     - 10.57
      -
      - power
    * - Supply current 300 to 400 us after ``en`` falls (nA)
      - 0.48
      -
-     - 7.67
+     - 9.49
      -
      - power
    * - Supply current 900 to 1000 us after ``en`` falls (nA)
      - 0.37
      -
-     - 7.80
+     - 9.58
      -
      - power
 
@@ -782,7 +806,7 @@ charged. The drop across kw_bias's series switch is at most 5 mV
 (slow_cold). The bias figures are from ``signoff sim
 signoff/kobwake.toml bias`` at the four corners on commit 66884f5, on the
 schematic, since that testbench is not a sign-off row. The others are from
-the CI run of commit a882396.
+the CI run of commit bb3fc94.
 
 Gain against frequency
 ----------------------
@@ -947,19 +971,18 @@ The routed decoder, as the flow draws it in the sign-off run, is below.
 Verification
 ------------
 
-``.ci/run`` on a clean clone of commit a882396 with an empty HOME ended with
+``.ci/run`` on a clean clone of commit bb3fc94 with an empty HOME ended with
 ``SIGNOFF PASS`` on all four configurations: ``signoff/kobwake.toml`` with
 every locked row and the project's own rows met at the four corners and the
-20 seeds, and its four planted faults (a bias sink of the wrong length, a
+20 seeds (the gain over the seeds at every corner among them), and its four planted faults (a bias sink of the wrong length, a
 top-level wire load typed in the wrong unit, a step-2 state of kw_damp that
 settle does not clear, a decoder that samples at half a bit) each caught.
 Each drawn block's own configuration (``signoff/kw_amp1.toml``,
 ``kw_amp2.toml``, ``kw_schmitt.toml``) checks DRC, LVS and its gain or
 hysteresis on the extracted netlist, and the kw_schmitt one catches the fifth
-planted fault, in the layout. The run took 26 min 54 s on 8 cores with
-nothing else running, and the same run of commit 702f6f3 in 24 min 49 s.
-No ``--release`` run was made of either commit, and
-``signoff/pending`` holds stage 2's gain over mismatch seeds at hot_low.
+planted fault, in the layout. The run took 27 min 53 s on 8 cores with
+nothing else running. No ``--release`` run was made of that commit, and
+``signoff/pending`` is empty.
 
 The plots are generated by ``doc/plots.py`` (``make datasheet-plots``) from
 the sign-off run's folder and the model records, and the layout pictures by

@@ -662,6 +662,17 @@ hot_low as 5.69 times the hysteresis against 5.12, over the row's 5.5,
 since it reads the hysteresis at the steps where ``lim`` crosses, so it
 keeps 50 ns.
 
+The CI run of commit bb3fc94 took 27 min 53 s (spec check 1338 s, faults
+228 s), with the gain over 20 seeds at four corners and the limiter and
+chain testbenches added. Summed over the sign-off's testbench runs, each
+timed from its folder under the load of the others, the gain over the seeds
+costs about 21 CPU minutes (84 ac runs of at most 18 s), the limiter
+testbench 6 and the chain testbench 4, of 174 in all against 135 on commit
+591bf2e. The limiter's pull sweep in 100 nA steps takes about a third less
+time than in 50 nA steps, with the same phase margin within 2 degrees. The
+1 us operating-point step in the ac testbench, which would have saved 40 %
+of its time, was taken back (Operating point with 1 us steps).
+
 Gain and damping over mismatch seeds
 ------------------------------------
 
@@ -949,6 +960,14 @@ to 46.38 dB at hot_low (commit 1ba1f06), against 32.5 to 46.4 dB before.
 The stage2 testbench over the seeds at hot_low (commit 5a0e472) gave the
 pair 0.273 to 0.293 V and the load drop 1.142 to 1.160 V, against 0.08 V
 and 1.366 V in the worst seed before.
+
+The powered-down current at fast_hot in the CI run of commit bb3fc94 is
+10.57 nA 20 to 100 us after ``en`` falls, against 8.63 nA on commit
+a882396, still far under the 1000 nA stretch row; at tt it is unchanged at
+1.86 nA. The power testbench's split in that run puts 0.73 nA in kw_amp2
+(0.48 nA on commit 52ccb2a, the last split on record) and 9.84 nA in the
+other blocks and the host reference, whose circuits the limiter did not
+touch. The rise was not traced further.
 
 The first extraction did not match in LVS (kw_amp2's configuration): a
 device of the steal rows reached vss only through the substrate, because

@@ -21,23 +21,23 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below is from `signoff run signoff/kobwake.toml` in the clean-clone run of `.ci/run` on commit a882396, which ended in `SIGNOFF PASS`. kw_amp1, kw_amp2 and kw_schmitt are simulated from their extracted layouts in every testbench, and kw_bias, kw_detector and kw_damp from their schematics with estimated wire loads, so `signoff` prints the rows as met "on the schematic". The wide-range rows and the detector row are the project's own, beyond the specification. The model row compares the Python model with the transistors, and the decoder rows are the logic simulation and the routed decoder.
+Every figure below is from `signoff run signoff/kobwake.toml` in the clean-clone run of `.ci/run` on commit bb3fc94, which ended in `SIGNOFF PASS`. kw_amp1, kw_amp2 and kw_schmitt are simulated from their extracted layouts in every testbench, and kw_bias, kw_detector and kw_damp from their schematics with estimated wire loads, so `signoff` prints the rows as met "on the schematic". The wide-range rows, the detector row and the last four rows (the gain over 20 mismatch seeds and stage 2's load-drop limiter) are the project's own, beyond the specification. The model row compares the Python model with the transistors, and the decoder rows are the logic simulation and the routed decoder.
 
 | Row | Limit | tt | slow_cold | fast_hot | hot_low |
 |---|---|---|---|---|---|
 | 16-chip burst at 1 mVpp, bit errors | 0 | 0 | 0 | 0 | 0 |
 | 4-chip burst at 1 mVpp, bit errors, 20 mismatch seeds | 0 | 0 in every seed |  |  |  |
-| First assertion of `wake`, carrier from enable (us) | at most 100 | 48.2 | 61.8 | 38.1 | 54.0 |
-| Two-stage gain at 125 kHz (dB) | at least 43 | 47.06 | 45.41 | 48.35 | 44.94 |
-| Upper -3 dB frequency (kHz) | at least 500 | 976 | 883 | 1099 | 1087 |
-| Input-referred noise, 20 kHz to 1 MHz (uVrms) | at most 25 | 17.66 | 16.31 | 19.50 | 19.43 |
+| First assertion of `wake`, carrier from enable (us) | at most 100 | 48.1 | 61.7 | 38.1 | 41.9 |
+| Two-stage gain at 125 kHz (dB) | at least 43 | 47.05 | 45.39 | 48.34 | 46.21 |
+| Upper -3 dB frequency (kHz) | at least 500 | 966 | 872 | 1091 | 1180 |
+| Input-referred noise, 20 kHz to 1 MHz (uVrms) | at most 25 | 17.66 | 16.31 | 19.50 | 19.44 |
 | `wake` transitions in 2 ms with no carrier | 0 | 0 | 0 | 0 | 0 |
 | `wake` transitions in 0.5 ms, 20 mismatch seeds | 0 | 0 in every seed |  |  |  |
 | Active power at 1.8 V, IREF included (uW) | at most 90 | 63.4 |  |  |  |
 | Powered-down current, 20 to 100 us after `en` falls (nA) | at most 50 | 1.86 |  |  |  |
-| The same at fast_hot, stretch (nA) | at most 1000 |  |  | 8.63 |  |
+| The same at fast_hot, stretch (nA) | at most 1000 |  |  | 10.57 |  |
 | 16-chip burst at 0.5 mVpp, stretch, bit errors | 0 | 0 |  |  |  |
-| Model gain at 125 kHz against the transistors (dB) | at most 1 | 0.027 | 0.028 | 0.032 | 0.009 |
+| Model gain at 125 kHz against the transistors (dB) | at most 1 | 0.018 | 0.019 | 0.024 | 0.021 |
 | Decoder testbench failures | 0 | 0 |  |  |  |
 | Decoder outputs unknown after reset | 0 | 0 |  |  |  |
 | Routed decoder, worst setup slack, slow and fast (ns) | at least 0 | 48.83 |  |  |  |
@@ -54,9 +54,13 @@ Every figure below is from `signoff run signoff/kobwake.toml` in the clean-clone
 | Overdrive left when step 2 engages | at least 1.5 | 2.00 | 1.66 | 2.18 | 2.16 |
 | Dwell from step 1 until step 2 may engage (us) | 15 to 60 | 34.1 | 44.0 | 25.9 | 21.6 |
 | Steps left after `en` is dropped and raised | 0 | 0 | 0 | 0 | 0 |
-| Antenna pins below vdd, 1 Vpp across the tank (V) | at least 0 | 0.27 | 0.39 | 0.14 | 0.13 |
-| Antenna pins above vss, 1 Vpp across the tank (V) | at least 0 | 0.46 | 0.20 | 0.72 | 0.36 |
+| Antenna pins below vdd, 1 Vpp across the tank (V) | at least 0 | 0.27 | 0.39 | 0.13 | 0.13 |
+| Antenna pins above vss, 1 Vpp across the tank (V) | at least 0 | 0.45 | 0.20 | 0.72 | 0.36 |
 | Full detector packets a `lim` period, 30/70 to 70/30 duty | at least 2 | 2 | 2 | 2 | 2 |
+| Two-stage gain at 125 kHz, least of 20 mismatch seeds (dB) | at least 43 | 46.07 | 44.04 | 47.72 | 44.53 |
+| Stage 2 pair headroom at rest (V) | at least 0.25 | 0.735 | 0.845 | 0.508 | 0.287 |
+| Phase margin of stage 2's load-drop loop (degrees) | at least 45 | 78.6 | 76.7 | 83.0 | 82.2 |
+| Stage 2 swing at 1 Vpp above the step-1 threshold (mV) | at least 100 | 1450 | 1182 | 1566 | 1227 |
 
 The 6-chip burst of the wide-range rows is the chips 01 01 10, which must deliver 1 0. The sweep `make decode-range` on commit 4913b6b (the 8-chip burst of that commit, 0.5 mVpp to 1 Vpp at three points a decade, `doc/decode_range_CORNER.csv`) decoded every point from 1 mVpp to 1 Vpp without a bit error and with exactly the keying envelope's `wake` edges at every corner, and 0.5 mVpp at tt, slow_cold and fast_hot; 0.5 mVpp at hot_low failed (`valid` never strobes). That sweep predates the detector's one-shot per edge and has not been run again. The model, with the chain's own noise, decodes 16,000 bits without error from 0.6 mVpp at tt and fast_hot, 0.7 mVpp at slow_cold and 0.85 mVpp at hot_low up to 1 Vpp at every corner (`make records`), and saw no false wake and no damping step in an hour of noise at any corner.
 
@@ -90,7 +94,7 @@ The first command installs the Python packages and runs the 16-chip decode at tt
 | `make datasheet-plots` | the datasheet's plots, from the last `signoff run signoff/kobwake.toml` and the model records |
 | `make layout-png` | the layout pictures in `doc/` |
 
-`.ci/run` checks the tools, installs the Python packages, and calls `make` and `make test`. On a clean clone of commit a882396 with an empty HOME on 8 cores, with nothing else running, it took 26 min 54 s wall: 224 pytest cases passed, and all four configurations ended in `SIGNOFF PASS`, `signoff/kobwake.toml` with its four planted faults caught (spec check 1262 s, faults 235 s) and `signoff/kw_schmitt.toml` with its planted layout fault caught. Most of the time is the transient testbenches with the decoder; the design notes (CI over its half-hour) give what each costs and the settings that keep it down. The same run of commit 702f6f3, whose later changes are documents, records and the mismatch-seed script outside CI, passed in 24 min 49 s with 228 pytest cases.
+`.ci/run` checks the tools, installs the Python packages, and calls `make` and `make test`. On a clean clone of commit bb3fc94 with an empty HOME on 8 cores, with nothing else running, it took 27 min 53 s wall: 228 pytest cases passed, and all four configurations ended in `SIGNOFF PASS`, `signoff/kobwake.toml` with its 35 rows met (spec check 1338 s) and its four planted faults caught (228 s), and `signoff/kw_schmitt.toml` with its planted layout fault caught. Most of the time is the transient testbenches with the decoder and the ac testbench over 20 seeds at four corners; the design notes (CI over its half-hour) give what each costs and the settings that keep it down.
 
 The sign-off command `signoff` judges every row of the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
 
