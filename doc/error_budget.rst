@@ -378,7 +378,8 @@ row of ``signoff/kobwake.toml``.
 The chain testbench drives the pins from an ideal source, so that the
 damping steps do not lower the drive, and reads the swing across stage 2's
 outputs that engages step 1 on a slow ramp, then the swing at 10 mVpp and at
-1 Vpp. Over 20 seeds (commit 5a0e472, extracted) the margin of the 1 Vpp
+1 Vpp. Over 20 seeds (``signoff sim signoff/kobwake.toml chain --corner
+CORNER --samples 20``, commit 5a0e472, extracted) the margin of the 1 Vpp
 swing, smaller polarity, over the threshold is at least 1397, 1122, 1501 and
 1192 mV at tt, slow_cold, fast_hot and hot_low, with the threshold 194 to
 274, 143 to 225, 264 to 352 and 259 to 322 mV. At 10 mVpp, where the chain is
