@@ -67,7 +67,7 @@ xpsb gn settleb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 nf=1 ad=0.1595
 * 0.19 V, and a tail a few percent high over mismatch put the pair in
 * triode (up to 14 dB of gain lost); the loop cuts the tail back once the
 * pair's headroom falls to about 0.29 V at 125 C, and at the other corners
-* the headroom is 0.53 V or more and the loop stays off
+* the headroom is 0.5 V or more and the loop stays off
 * headroom sense: gates on the outputs, sources on the pair's source, so the
 * sum of their currents follows the outputs' common mode less the source,
 * and a differential swing cancels in the sum; 5/0.5 sinks 12 nA each at
