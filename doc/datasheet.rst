@@ -38,10 +38,13 @@ forward and none is trimmed.
 The PTAT drop leaves stage 2's pair little room at 125 C and 1.62 V, where a
 tail a few percent high over mismatch would put the pair in triode. Stage 2
 therefore senses its outputs' common mode against its pair's source and cuts
-its tail back once the pair's headroom falls to about 0.29 V. Since the gain
-of a weak-inversion pair hardly changes between 0.26 and 0.41 V of headroom,
-the limiter costs no gain where it acts, and elsewhere it only draws its
-reference of about 20 nA.
+its tail back once the pair's headroom falls to about 0.30 V (limiter
+testbench at hot_low, extracted, CI run of commit bb3fc94). The stage2
+testbench with the reference current swept at hot_low (schematics, commit
+905254e) moved the gain of the weak-inversion pair by under 0.4 dB between
+0.26 and 0.41 V of headroom, so the limiter costs no gain where it acts, and
+elsewhere it only draws its reference of about 20 nA (19 nA at tt, the
+circuit of commit 46517ee, probed by hand on the schematic).
 
 The detector is the demodulator. Each edge of the limited carrier removes a
 fixed charge packet from a capacitor that a mirrored current recharges, and
@@ -104,12 +107,13 @@ level is a diode or resistor drop from that current, so there is no
 zero-current state from which a start-up circuit must lift the chain. The
 common mode of each stage comes from a local replica of its pair and tail,
 which is open-loop. The one loop is stage 2's load-drop limiter. It can take
-at most about a quarter of the tail, so it cannot hold the tail off. At tt,
-slow_cold and fast_hot it stays open, since the pair's headroom at rest
-(0.51 to 0.84 V) is above the level it holds there (0.30 to 0.50 V). Its
-stability is shown by
-the limiter testbench, which pulls the outputs' common mode down until the
-loop holds at every corner (see Electrical characteristics).
+at most about a quarter of the tail (200 of 730 nA at 125 C, by its device
+ratios on the schematic), so it cannot hold the tail off. At tt, slow_cold
+and fast_hot it stays open, since the pair's headroom at rest (0.51 to
+0.84 V) is above the level it holds there (0.30 to 0.50 V), both from the
+limiter testbench in the CI run of commit bb3fc94, extracted. Its stability
+is shown by the same testbench, which pulls the outputs' common mode down
+until the loop holds at every corner (see Electrical characteristics).
 
 Pins
 ----

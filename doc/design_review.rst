@@ -317,10 +317,10 @@ of the range sweep at 2 mVpp and slow_cold read around the last chips.
        tail diode) left 5 to 7 seeds under 43 dB at hot_low, as the stack
        left the pair 0.16 V under a 1.28 V drop. Stage 2 now limits its own
        load drop: a sense pair on the outputs cuts the tail back once the
-       pair's headroom falls to about 0.29 V, with 77 to 83 degrees of
+       pair's headroom falls to about 0.30 V, with 77 to 83 degrees of
        phase margin at the four corners. The ac testbench over 20 seeds
        gives 44.53 to 46.38 dB at hot_low and at least 44.04 dB at every
-       corner, extracted.
+       corner (CI run of commit bb3fc94, drawn blocks extracted).
      - ``gain_seeds`` (ac, 20 seeds, four corners), ``limiter_headroom``,
        ``limiter_phase_margin`` and ``chain_margin`` in
        ``signoff/kobwake.toml``; kw_amp2's configuration (DRC, LVS,
