@@ -14,3 +14,10 @@ xpho out diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8
 .subckt kw_carrier p n env ipk=13.55n phase=0
 bcarrier n p i = {ipk} * v(env) * sin(2 * pi * 125e3 * time + {phase})
 .ends kw_carrier
+
+* a carrier that is steady from 0: the drive crosses zero there, where the
+* tank's inductor carries its peak current, Q x ipk (Q 9.997 for kw_tank).
+* The operating point puts it there, and the source is gone 1 ns later.
+.subckt kw_tank_prime p n ipk=13.55n
+iprime p n pwl(0 {9.997 * ipk} 1n 0)
+.ends kw_tank_prime

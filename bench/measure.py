@@ -58,11 +58,13 @@ def first_rising(time, values, threshold):
 
 # data changes in the clock cycle that raises valid, so it is read half way
 # through the pulse, or at the last sample if the record ends first
-def delivered_bits(time, data, valid, threshold):
+def delivered_bits(time, data, valid, threshold, start=-math.inf):
     times, direction = crossings(time, valid, threshold)
     bits = []
     for position in np.nonzero(direction > 0)[0]:
         rise = times[position]
+        if rise < start:
+            continue
         if position + 1 < times.size:
             moment = 0.5 * (rise + times[position + 1])
         else:
@@ -122,6 +124,7 @@ class Record:
     vdd: float
     expect: list
     folder: str = None
+    start: float = -math.inf
 
     @property
     def threshold(self):
@@ -136,7 +139,8 @@ class Record:
     def bits(self):
         if self.expect is None:
             raise MeasureError("the expected bits (--expect) are needed")
-        delivered = delivered_bits(self.data["time"], self.data["v(data)"], self.data["v(valid)"], self.threshold)
+        delivered = delivered_bits(self.data["time"], self.data["v(data)"], self.data["v(valid)"], self.threshold,
+                                   self.start)
         if not delivered:
             raise MeasureError("valid never strobes")
         return delivered
@@ -146,8 +150,8 @@ class Record:
 # transition, so every edge beyond the envelope's own is counted
 def extra_wake_edges(record):
     time = record.data["time"]
-    envelope = count_crossings(time, record.data["v(env)"], 0.5)
-    return count_crossings(time, record.data["v(wake)"], record.threshold) - envelope
+    envelope = count_crossings(time, record.data["v(env)"], 0.5, record.start)
+    return count_crossings(time, record.data["v(wake)"], record.threshold, record.start) - envelope
 
 
 # settle ends by 34 us at every corner, and a step never releases while en
@@ -212,9 +216,102 @@ def measure_quiet(record):
     ], None
 
 
+# The wake testbench runs one receiver at a time, from a tank at rest at two
+# carrier phases and then with the carrier steady in the tank before en rises,
+# at eight. Each run is timed from its own rise of en.
+WAKE_REST = ("rest_0", "rest_90")
+WAKE_ON = tuple(f"on_{45 * step}" for step in range(8))
+WAKE_COLUMNS = ("time", "v(en)", "v(wake)", "v(damp1)", "v(damp2)", "v(inp)", "v(inn)",
+                "v(xdut.settle)", "v(xdut.xdamp.gp)", "v(xdut.xdamp.gn)")
+WAKE_WINDOW = 150e-6
+CARRIER_PERIOD = 1 / CARRIER_HZ
+
+# each run stops 150 us after en starts to rise, a few ns before it is
+# 150 us past half supply
+EN_EDGE = 0.1e-6
+
+
+def enable_moment(record):
+    time = record.data["time"]
+    moment = first_rising(time, record.data["v(en)"], record.threshold)
+    if moment is None:
+        raise MeasureError("en never rises")
+    if time[-1] < moment + WAKE_WINDOW - EN_EDGE:
+        raise MeasureError(f"record ends at {time[-1]:.7g} s, short of {WAKE_WINDOW * 1e6:g} us after en")
+    return moment
+
+
+def first_assert_after(record, start):
+    times, direction = crossings(record.data["time"], record.data["v(wake)"], record.threshold)
+    rising = times[(direction > 0) & (times > start)]
+    if rising.size == 0:
+        raise MeasureError("wake never asserts after en")
+    return float(rising[0]) - start
+
+
+# the tank's swing over the carrier period before en, and the step comparator's
+# gates, gn above gp, as settle falls and at their closest after it
+def carrier_on_figures(record, enable):
+    time, data = record.data["time"], record.data
+    if enable - CARRIER_PERIOD < time[0]:
+        raise MeasureError("en rises before a whole carrier period is recorded")
+    before = (time >= enable - CARRIER_PERIOD) & (time <= enable)
+    tank = np.ptp((data["v(inp)"] - data["v(inn)"])[before])
+
+    times, direction = crossings(time, data["v(xdut.settle)"], record.threshold)
+    falling = times[(direction < 0) & (times > enable)]
+    if falling.size == 0:
+        raise MeasureError("settle never falls after en")
+    gate = data["v(xdut.xdamp.gn)"] - data["v(xdut.xdamp.gp)"]
+    preset = np.interp(falling[0], time, gate)
+    margin = np.min(gate[time >= falling[0]])
+    return tank, preset, margin
+
+
 def measure_wake(record):
-    moments = [record.first_assert_us(column) for column in ("v(wake0)", "v(wake1)")]
-    return [("first_assert_us", max(moments))], None
+    # the bench's own record is the first run
+    runs = {WAKE_REST[0]: record}
+    for name in WAKE_REST[1:] + WAKE_ON:
+        data = waveform.read(Path(record.folder) / f"wake_{name}.dat", WAKE_COLUMNS, WAKE_WINDOW)
+        runs[name] = Record(data, record.vdd, None)
+
+    moments, steps, tanks, presets, margins = {}, [], [], [], []
+    for name, run in runs.items():
+        enable = enable_moment(run)
+        moments[name] = first_assert_after(run, enable) * 1e6
+        if name in WAKE_ON:
+            steps.append(damp_steps(run, after=enable + 40e-6))
+            tank, preset, margin = carrier_on_figures(run, enable)
+            tanks.append(tank)
+            presets.append(preset)
+            margins.append(margin)
+
+    return [
+        ("first_assert_us", max(moments.values())),
+        ("first_assert_rest_us", max(moments[name] for name in WAKE_REST)),
+        ("first_assert_on_us", max(moments[name] for name in WAKE_ON)),
+        ("damp_steps", sum(steps)),
+        ("tank_mvpp", min(tanks) * 1e3),
+        ("preset_mv", min(presets) * 1e3),
+        ("gate_margin_mv", min(margins) * 1e3),
+    ], None
+
+
+# a preamble is on when en rises, so the burst's strobes and wake edges are
+# counted from its start (--from), and the first assertion from en
+def measure_decode_preamble(record):
+    if not record.start > 0:
+        raise MeasureError("the burst's start (--from) is needed")
+    enable = first_rising(record.data["time"], record.data["v(en)"], record.threshold)
+    if enable is None:
+        raise MeasureError("en never rises")
+    delivered = record.bits()
+    return [
+        ("bit_errors", edit_distance(delivered, record.expect)),
+        ("first_assert_us", first_assert_after(record, enable) * 1e6),
+        ("extra_wake_edges", extra_wake_edges(record)),
+        ("damp_steps", damp_steps(record, after=enable + 40e-6)),
+    ], delivered
 
 
 def measure_ac(record):
@@ -329,9 +426,10 @@ BENCHES = {
     "decode_half": Bench("decode.dat", TRANSIENT_BURST, measure_decode_half),
     "decode_mid": Bench("decode.dat", TRANSIENT_BURST, measure_decode),
     "decode_strong": Bench("decode.dat", TRANSIENT_BURST, measure_decode),
+    "decode_preamble": Bench("decode.dat", TRANSIENT_BURST + ("v(en)",), measure_decode_preamble),
     "mismatch": Bench("mismatch.dat", TRANSIENT_DECODE + ("schm",), measure_mismatch),
     "quiet": Bench("quiet.dat", ("time", "v(wake)", "schm", "v(damp1)", "v(damp2)"), measure_quiet, least_stop=2e-3),
-    "wake": Bench("wake.dat", ("time", "v(wake0)", "v(wake1)"), measure_wake),
+    "wake": Bench("wake_rest_0.dat", WAKE_COLUMNS, measure_wake, least_stop=WAKE_WINDOW),
     "ac": Bench("ac.dat", ("frequency", "gain"), measure_ac, least_stop=CARRIER_HZ, needs_vdd=False),
     "detector": Bench("detector_50.dat", ("time", "v(xdut.pulse)"), measure_detector, least_stop=PACKET_STOP),
     "power": Bench("power.dat", ("time", "i(vdd)", *POWER_BLOCKS.values()), measure_power, least_stop=1300e-6),
@@ -362,6 +460,8 @@ def run(arguments):
     parser.add_argument("--stop", type=float, help="analysis end the record must reach, in s (in Hz for ac)")
     parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
     parser.add_argument("--expect", help="expected delivered bits, such as 1010010")
+    parser.add_argument("--from", dest="start", type=float, default=-math.inf,
+                        help="burst start in s, before which strobes and wake edges are not counted")
     options = parser.parse_args(arguments)
     bench = BENCHES[options.bench]
 
@@ -384,7 +484,7 @@ def run(arguments):
 
     expect = parse_bits(options.expect) if options.expect is not None else None
     data = waveform.read(Path(folder) / bench.file, bench.columns, max(stops))
-    figures, delivered = bench.function(Record(data, vdd, expect, folder))
+    figures, delivered = bench.function(Record(data, vdd, expect, folder, options.start))
 
     lines = [f"{name} = {format_value(value)}" for name, value in figures]
     if delivered is not None:

@@ -1,43 +1,71 @@
-kobwake wake, carrier present from enable at two phases
+kobwake wake, carrier from enable from a tank at rest, and carrier steady in the tank before enable
 .include $ROOT/circuit/kobwake.spice
 .include $ROOT/bench/tank.spice
 .include $ROOT/bench/fixture.spice
 
+* one receiver, run once for each case in the control block
+.param enable=0 phase=0 primed=0
+
 vdd vdd 0 {vdd}
-ven en_src 0 pwl(0 0 10n {vdd})
+xiref iref vdd kw_host_iref
+ven en_src 0 pulse(0 {vdd} {enable} 10n 10n 1 2)
+ren en_src en 1k
+
 venv env 0 dc 1
+xtank inp inn kw_tank
+xcarrier inp inn env kw_carrier phase={phase}
 
-* two receivers, carrier at 0 and 90 degrees, tanks at rest
-xiref0 iref0 vdd kw_host_iref
-ren0 en_src en0 1k
-xtank0 inp0 inn0 kw_tank
-xcarrier0 inp0 inn0 env kw_carrier phase=0
-xdut0 inp0 inn0 en0 iref0 wake0 lim0 damp10 damp20 vdd 0 kobwake
-cwake0 wake0 0 20f
-cdamp10 damp10 0 20f
-cdamp20 damp20 0 20f
+* the tank is primed in the cases with the carrier steady before en
+xprime inp inn kw_tank_prime ipk={primed * 13.55n}
 
-xiref1 iref1 vdd kw_host_iref
-ren1 en_src en1 1k
-xtank1 inp1 inn1 kw_tank
-xcarrier1 inp1 inn1 env kw_carrier phase=1.5708
-xdut1 inp1 inn1 en1 iref1 wake1 lim1 damp11 damp21 vdd 0 kobwake
-cwake1 wake1 0 20f
-cdamp11 damp11 0 20f
-cdamp21 damp21 0 20f
+xdut inp inn en iref wake lim damp1 damp2 vdd 0 kobwake
+cwake wake 0 20f
+cdamp1 damp1 0 20f
+cdamp2 damp2 0 20f
 
 * KLU factors this matrix in about 40 % less time than the default sparse
 * solver, with the same tolerances
 .option klu
 
-.tran 20n 150u 0 50n
 .control
 set num_threads=1
-save v(wake0) v(wake1)
-run
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata wake.dat v(wake0) v(wake1)
+
+* reset forgets the save list, so it is given again before each run
+set saved = ( v(en) v(wake) v(damp1) v(damp2) v(inp) v(inn) v(xdut.settle) v(xdut.xdamp.gp) v(xdut.xdamp.gn) )
+
+* tank at rest, carrier and en from 0, at 0 and 90 degrees
+* one receiver a run, because two in one circuit cost three times one
+save $saved
+tran 20n 150u 0 50n
+wrdata wake_rest_0.dat $saved
+destroy all
+alterparam phase=1.5708
+reset
+save $saved
+tran 20n 150u 0 50n
+wrdata wake_rest_90.dat $saved
+destroy all
+
+* carrier steady from 0, en rising one carrier period later plus k us,
+* at 45 k degrees of the carrier
+alterparam phase=0
+alterparam primed=1
+let k = 0
+while k < 8
+  let enable = 8e-6 + k * 1e-6
+  let stop = enable + 150e-6
+  let degrees = k * 45
+  alterparam enable = $&enable
+  reset
+  save $saved
+  tran 20n $&stop 0 50n
+  set file = wake_on_{$&degrees}.dat
+  wrdata $file $saved
+  destroy all
+  let k = k + 1
+end
 .endc
 .end

@@ -402,32 +402,177 @@ def test_decode_record_short_of_stop(tmp_path):
         measure_lines("decode", tmp_path, "--stop", "2.4e-3", "--expect", EXPECT)
 
 
-# two carrier phases
+# carrier from enable, and carrier steady before enable
 
-def wake_columns(first_us, second_us):
-    time = grid(200e-6, 0.5e-6)
-    columns = {"time": time}
-    for name, moment in (("v(wake0)", first_us), ("v(wake1)", second_us)):
-        if moment is None:
-            columns[name] = np.zeros_like(time)
-        else:
-            edge = moment * 1e-6
-            columns[name] = pwl(time, [(0, 0), (edge - 0.5e-6, 0), (edge + 0.5e-6, VDD), (200e-6, VDD)])
+WAKE_REST = {"rest_0": 0.0, "rest_90": 0.0}
+WAKE_ON = {f"on_{45 * step}": 8e-6 + step * 1e-6 for step in range(8)}
+
+
+# en rises at enable with a 10 ns edge, settle falls 20 us later, and the
+# comparator's gates sit preset apart until then and dip to margin at 60 us
+def wake_run_columns(enable, first_us, steps=(), tank_mvpp=1.0, preset=0.14, margin=0.03, stop=None):
+    stop = enable + 150e-6 if stop is None else stop
+    settle_fall = enable + 20e-6
+    time = grid(stop, 0.1e-6, [enable, enable + 10e-9, settle_fall, settle_fall + 0.1e-6])
+    columns = {"time": time, "v(en)": pwl(time, [(0, 0), (enable, 0), (enable + 10e-9, VDD), (stop, VDD)])}
+    if first_us is None:
+        columns["v(wake)"] = np.zeros_like(time)
+    else:
+        edge = enable + first_us * 1e-6
+        columns["v(wake)"] = pwl(time, [(0, 0), (edge - 0.05e-6, 0), (edge + 0.05e-6, VDD), (stop, VDD)])
+    columns.update(damp_columns(time, steps))
+    carrier = 0.5e-3 * tank_mvpp * np.sin(2 * np.pi * 125e3 * time)
+    columns["v(inp)"] = 0.4 + carrier / 2
+    columns["v(inn)"] = 0.4 - carrier / 2
+    columns["v(xdut.settle)"] = pwl(time, [(0, VDD), (settle_fall, VDD), (settle_fall + 0.1e-6, 0), (stop, 0)])
+    gap = pwl(time, [(0, preset), (settle_fall + 0.1e-6, preset), (enable + 60e-6, margin), (enable + 64e-6, preset),
+                     (stop, preset)])
+    columns["v(xdut.xdamp.gp)"] = 0.76 - gap / 2
+    columns["v(xdut.xdamp.gn)"] = 0.76 + gap / 2
     return columns
 
 
-@pytest.mark.parametrize("first, second", [(40, 55), (55, 40)])
-def test_wake_takes_later_phase(tmp_path, first, second):
-    write_record(tmp_path / "wake.dat", wake_columns(first, second))
-    values = figures(measure_lines("wake", tmp_path, "--stop", "200e-6"))
-    assert values["first_assert_us"] == pytest.approx(55, abs=0.1)
+def write_wake(folder, first_us, skip=(), **changes):
+    for name, enable in {**WAKE_REST, **WAKE_ON}.items():
+        if name not in skip:
+            options = changes.get(name, {})
+            write_record(folder / f"wake_{name}.dat", wake_run_columns(enable, first_us.get(name, 45), **options))
 
 
-@pytest.mark.parametrize("first, second", [(40, None), (None, 40)])
-def test_wake_phase_never_asserting(tmp_path, first, second):
-    write_record(tmp_path / "wake.dat", wake_columns(first, second))
+def test_wake_takes_latest_run(tmp_path):
+    write_wake(tmp_path, {"rest_0": 40, "rest_90": 55, "on_225": 71, "on_90": 63})
+    values = figures(measure_lines("wake", tmp_path, "--stop", "150e-6"))
+    assert values["first_assert_us"] == pytest.approx(71, abs=0.1)
+    assert values["first_assert_rest_us"] == pytest.approx(55, abs=0.1)
+    assert values["first_assert_on_us"] == pytest.approx(71, abs=0.1)
+
+
+@pytest.mark.parametrize("latest", ["rest_0", "rest_90", "on_0", "on_315"])
+def test_wake_latest_in_any_run(tmp_path, latest):
+    write_wake(tmp_path, {latest: 88})
+    values = figures(measure_lines("wake", tmp_path, "--stop", "150e-6"))
+    assert values["first_assert_us"] == pytest.approx(88, abs=0.1)
+
+
+def test_wake_timed_from_en(tmp_path):
+    # en rises at 15 us in the last run, so wake at 75 us is 60 us after it
+    write_wake(tmp_path, {"on_315": 60, **{name: 30 for name in WAKE_REST}})
+    values = figures(measure_lines("wake", tmp_path, "--stop", "150e-6"))
+    assert values["first_assert_on_us"] == pytest.approx(60, abs=0.1)
+    assert values["first_assert_rest_us"] == pytest.approx(30, abs=0.1)
+
+
+@pytest.mark.parametrize("silent", ["rest_90", "on_135"])
+def test_wake_run_never_asserting(tmp_path, silent):
+    write_wake(tmp_path, {silent: None})
     with pytest.raises(MeasureError, match="never asserts"):
-        measure_lines("wake", tmp_path, "--stop", "200e-6")
+        measure_lines("wake", tmp_path, "--stop", "150e-6")
+
+
+def test_wake_missing_run(tmp_path):
+    write_wake(tmp_path, {}, skip=("on_270",))
+    with pytest.raises(WaveformError, match="wake_on_270.dat: no such file"):
+        measure_lines("wake", tmp_path, "--stop", "150e-6")
+
+
+def test_wake_run_short_of_window_after_en(tmp_path):
+    # en at 12 us, record to 150 us only
+    write_wake(tmp_path, {}, on_180={"stop": 150e-6})
+    with pytest.raises(MeasureError, match="short of 150 us after en"):
+        measure_lines("wake", tmp_path, "--stop", "150e-6")
+
+
+def test_wake_counts_steps_of_carrier_on_runs(tmp_path):
+    write_wake(tmp_path, {}, on_45={"steps": (40e-6,)}, on_270={"steps": (50e-6, 90e-6)})
+    values = figures(measure_lines("wake", tmp_path, "--stop", "150e-6"))
+    assert values["damp_steps"] == 3
+
+
+def test_wake_step_line_high_in_settle_is_not_counted(tmp_path):
+    # a line that falls 30 us after en, inside settle, is the power-up level
+    write_wake(tmp_path, {})
+    columns = wake_run_columns(WAKE_ON["on_90"], 45)
+    columns["v(damp1)"] = np.where(columns["time"] < WAKE_ON["on_90"] + 30e-6, VDD, 0.0)
+    write_record(tmp_path / "wake_on_90.dat", columns)
+    assert figures(measure_lines("wake", tmp_path, "--stop", "150e-6"))["damp_steps"] == 0
+
+
+def test_wake_carrier_and_gate_figures(tmp_path):
+    write_wake(tmp_path, {}, on_0={"tank_mvpp": 0.98, "preset": 0.09}, on_135={"margin": -0.02},
+               on_315={"tank_mvpp": 1.02, "preset": 0.15, "margin": 0.05})
+    values = figures(measure_lines("wake", tmp_path, "--stop", "150e-6"))
+    assert values["tank_mvpp"] == pytest.approx(0.98, rel=0.01)
+    assert values["preset_mv"] == pytest.approx(90, abs=0.5)
+    assert values["gate_margin_mv"] == pytest.approx(-20, abs=0.5)
+
+
+def test_wake_settle_never_falling(tmp_path):
+    write_wake(tmp_path, {})
+    columns = wake_run_columns(WAKE_ON["on_45"], 45)
+    columns["v(xdut.settle)"] = np.full_like(columns["time"], VDD)
+    write_record(tmp_path / "wake_on_45.dat", columns)
+    with pytest.raises(MeasureError, match="settle never falls"):
+        measure_lines("wake", tmp_path, "--stop", "150e-6")
+
+
+def test_wake_en_never_rising(tmp_path):
+    write_wake(tmp_path, {})
+    columns = wake_run_columns(0.0, 45)
+    columns["v(en)"] = np.zeros_like(columns["time"])
+    write_record(tmp_path / "wake_rest_0.dat", columns)
+    with pytest.raises(MeasureError, match="en never rises"):
+        measure_lines("wake", tmp_path, "--stop", "150e-6")
+
+
+# burst after a preamble that is on when en rises
+
+PREAMBLE_START = 313e-6
+
+
+# en at 13 us, wake high from 60 us to 200 us over the preamble, and the
+# burst from 313 us; a stray strobe may fall inside the preamble
+def preamble_columns(stray=False, delivered=None):
+    columns = decode_columns(PATTERN, delivered, start=PREAMBLE_START, stop=2.6e-3)
+    time = columns["time"]
+    columns["v(wake)"] += pwl(time, [(0, 0), (73e-6, 0), (73.05e-6, VDD), (213e-6, VDD), (213.05e-6, 0)])
+    columns["v(env)"] += pwl(time, [(0, 1), (163e-6, 1), (164e-6, 0)])
+    columns["v(en)"] = pwl(time, [(0, 0), (13e-6, 0), (13.01e-6, VDD)])
+    if stray:
+        columns["v(valid)"] += pwl(time, [(0, 0), (250e-6, 0), (250.01e-6, VDD), (251e-6, VDD), (251.01e-6, 0)])
+    return columns
+
+
+def preamble_lines(folder, *extra):
+    return measure_lines("decode_preamble", folder, "--stop", "2.6e-3", "--expect", EXPECT, *extra)
+
+
+def test_preamble_burst_counted_from_its_start(tmp_path):
+    write_record(tmp_path / "decode.dat", preamble_columns(stray=True))
+    values = figures(preamble_lines(tmp_path, "--from", str(PREAMBLE_START)))
+    assert values["bit_errors"] == 0
+    assert values["extra_wake_edges"] == 0
+    assert values["first_assert_us"] == pytest.approx(60, abs=0.1)
+
+
+def test_preamble_burst_errors_counted(tmp_path):
+    write_record(tmp_path / "decode.dat", preamble_columns(delivered=[1, 0, 1, 0, 0, 1]))
+    values = figures(preamble_lines(tmp_path, "--from", str(PREAMBLE_START)))
+    assert values["bit_errors"] == 1
+
+
+def test_preamble_stray_strobe_counted_without_the_start(tmp_path):
+    write_record(tmp_path / "decode.dat", preamble_columns(stray=True))
+    with pytest.raises(MeasureError, match="--from"):
+        preamble_lines(tmp_path)
+    values = figures(preamble_lines(tmp_path, "--from", "200e-6"))
+    assert values["bit_errors"] == 1
+
+
+def test_preamble_steps_counted(tmp_path):
+    columns = preamble_columns()
+    columns.update(damp_columns(columns["time"], (70e-6,)))
+    write_record(tmp_path / "decode.dat", columns)
+    assert figures(preamble_lines(tmp_path, "--from", str(PREAMBLE_START)))["damp_steps"] == 1
 
 
 # amplifier sweep
