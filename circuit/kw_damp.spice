@@ -2,7 +2,7 @@
 
 * bias diode, 0.5 uA sunk by kw_bias, and its copies
 xpd ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xpoff cmb ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xpoff cmh ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xptimer timer ib vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 50 nA at tt
 
 * threshold
@@ -11,6 +11,11 @@ xptimer timer ib vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=8 nf=1 ad=0.435 as=0.43
 * 400 kohm sets 4.5 times the hysteresis at tt and 5.2 at hot_low, where
 * the chain saturates at 330 mV and a higher threshold would never be reached
 xroff cmb cma vss sky130_fd_pr__res_high_po_0p35 l=400
+* gn's preset level, a second threshold above cmb
+* a carrier present at enable reaches the gates as every coupling releases
+* it, with a step that the gates' own high-pass removes in about 17 us, and
+* gn falls back from here to cmb through its bias resistor at the same rate
+xrpre cmh cmb vss sky130_fd_pr__res_high_po_0p35 l=400
 * the narrow long diode puts cma near 0.8 V, so the tail keeps its headroom
 xncm cma cma vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=6 nf=1 ad=0.26 as=0.26 pd=2.38 ps=2.38
 
@@ -27,8 +32,16 @@ xccp gp sensep sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccn gn sensen sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrbp gp cma vss sky130_fd_pr__res_high_po_0p35 l=9600
 xrbn gn cmb vss sky130_fd_pr__res_high_po_0p35 l=9600
-xssp gp settle cma vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xssn gn settle cmb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* gate preset, low-vt transmission gates as in kw_amp2
+* a standard-vt nfet alone hardly conducts at gn's 0.9 V at ss, -40 C and
+* 1.62 V, and gates released short of cma and cmb lower the threshold just
+* when a carrier present at enable comes through every coupling at once
+* the lvt pfet's shortest length is 0.35
+xssp gp settle cma vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xssn gn settle cmh vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpsp gp settleb cma vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xpsn gn settleb cmh vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 
 * comparator, nmos pair with a pmos mirror
 * gn carries the tail at rest, and dp falls only when sensep - sensen
@@ -107,6 +120,7 @@ xp2 s2p d2b s2n vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.48 pd=2
 cw_src src vss 3f
 cw_cma cma vss 5f
 cw_cmb cmb vss 5f
+cw_cmh cmh vss 3f
 cw_dp dp vss 2f
 cw_dn dn vss 2f
 cw_sense sense vss 2f
