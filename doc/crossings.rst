@@ -2,11 +2,10 @@ Crossings
 =========
 
 Each block's shortest testbench was run once outside CI at the corners that
-the specification's ranges allow beyond the four locked ones, on the
-schematic before the amplifiers were drawn. The corners are in
-``bench/crossings.toml``, which includes ``signoff/kobwake.toml`` and adds
-them, so the runs are ``signoff sim bench/crossings.toml BENCH --corner
-CROSSING --schematic``. IREF follows the lock's formula with the high_po value
+the specification's ranges allow beyond the four locked ones. The corners
+are in ``bench/crossings.toml``, which includes ``signoff/kobwake.toml`` and
+adds them, so the runs are ``signoff sim bench/crossings.toml BENCH
+--corner CROSSING``. IREF follows the lock's formula with the high_po value
 read from the kit at each crossing, because that value moves with the
 transistor corner as well as with the resistor corner.
 
@@ -134,6 +133,43 @@ Results
      - 0
      - 0
      - 0
+   * - wake, first assertion with the carrier steady in the tank before
+       enable, latest of eight carrier phases (us)
+     - 49.1
+     - 62.1
+     - 71.9
+     - 54.4
+     - 49.3
+   * - wake, damping steps latched by that carrier
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - wake, least distance of the step comparator's gates from balance
+       after release (mV)
+     - 153.0
+     - 56.4
+     - 56.2
+     - 59.9
+     - 163.5
+   * - decode_preamble, bit errors at 1 mVpp after a preamble on at enable
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - decode_preamble, damping steps
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The rows down to the decode's extra ``wake`` edges ran on the schematic
+(``--schematic``) before the amplifiers were drawn. The last five ran on
+commit 2391e0d with kw_amp1, kw_amp2 and kw_schmitt extracted and the other
+blocks on the schematic.
 
 Every block works at every crossing and the chain decodes there. Two cases
 were mended. The first run of ff_res_high took the high_po value of the ss

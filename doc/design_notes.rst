@@ -1102,6 +1102,75 @@ the quiet testbench at tt gave no ``wake`` transition. The model's detector, fit
 from the new testbench at tt, asserts after 20.76 us and holds 19.13 us,
 against 20.43 and 18.87 us on the transistors.
 
+Step latched by a carrier present at enable
+-------------------------------------------
+
+The sensor polls the receiver, so the field of a wake-up is often on when
+``en`` rises. The wake testbench now also runs the 1 mVpp carrier steady in
+the tank before ``en`` rises, at eight carrier phases, and the decode after
+a preamble runs a 16-chip burst after 150 us of carrier that was on at
+enable (225 degrees). On commit 1de50c3 (``signoff sim``, kw_amp1, kw_amp2
+and kw_schmitt extracted, the other blocks on the schematic) damping step 1
+latched at slow_cold in two of the eight phases (180 and 225 degrees), the
+tank then sat at 0.47 mVpp and the first assertion came at 70.7 us against
+61.8 us from a tank at rest. At the ss_res_low crossing it latched in two
+phases (45 and 90 degrees) and ``wake`` did not assert within 150 us of
+enable (202 us in a longer copy run by hand), with the tank at 0.40 mVpp.
+The decode after the preamble latched step 1 at slow_cold and still decoded.
+No step latched at tt, fast_hot or hot_low.
+
+kw_damp preset its comparator gates in ``settle`` through single
+standard-vt nfets (0.42/0.15). At ss, -40 C and 1.62 V they hardly conduct
+at gn's level near 0.9 V, so the gates were released 93 mV apart at
+slow_cold against the 146 mV of the threshold (``preset_mv`` of the wake
+testbench). When ``settle`` falls every coupling releases the carrier at
+once. Stage 2's coupling (four 30 um units and 8 MOhm, about 58 us) keeps
+its input's value at that moment as a step, so stage 2's output peaks at up
+to 1.5 times its steady swing (158 against 107 mV at slow_cold and 225
+degrees) and the lowered threshold was crossed within 4 us.
+
+Two repairs were tried, both at the preset:
+
+* Low-vt transmission gates (nfet 0.42/0.15 on ``settle``, pfet 0.55/0.35 on
+  ``settleb``), as in kw_amp2. The gates were then released 145 mV apart at
+  slow_cold, and no step latched at any phase at the four corners or at
+  ss_res_low, but at the worst phase the gates came within 17.4 mV of
+  balance at slow_cold (``gate_margin_mv``) and 30.0 mV at tt, 88 and 84 %
+  of the threshold used. Over 20 seeds at slow_cold (``signoff sim
+  signoff/kobwake.toml wake --corner slow_cold --samples 20``) step 1
+  latched in 6 seeds, in up to three phases, and in two of them ``wake``
+  did not assert within 150 us. The margin ran from -16.9 to 54.2 mV.
+* Low-vt transmission gates with gn preset to a second threshold above
+  cmb. A 400 kOhm resistor (``xrpre``) between the threshold current and
+  cmb gives the level ``cmh``. The step that stage 2 carries after release
+  reaches the gates through their own high-pass (1.8 pF and 9.6 MOhm, about
+  17 us), which removes it within a few tens of microseconds, and gn falls
+  from ``cmh`` to cmb through its bias resistor at the same rate, so the
+  threshold is doubled at release and back to its rest value once the step
+  has gone. This is kept (commit 2391e0d).
+
+With the second repair, over 20 seeds at slow_cold no step latched at any of
+the eight phases, the margin at the gates ran from 49.5 to 67.5 mV (sigma
+4.3 mV), now set by the steady carrier and not by the release, and the first
+assertion came 58.7 to 73.3 us after enable. Without mismatch (``signoff
+sim``, commit 2391e0d, same views) the margin is 87.4, 57.5, 140.5 and
+165.7 mV at tt, slow_cold, fast_hot and hot_low and 59.9 mV at ss_res_low,
+no step latches, and the decode after the preamble gives 0 bit errors and no
+step at the four corners and at ss_res_low. The damp testbench read step 1
+at 220.9, 169.0, 292.4 and 289.2 mV at tt, slow_cold, fast_hot and hot_low.
+At hot_low, run on both commits, the peak was the same within 0.1 mV, and
+the ratio to the hysteresis read 5.26 against 5.12 on commit 1de50c3,
+because the hysteresis that the testbench reads from single Schmitt trigger
+edges came out 55.0 against 56.5 mV. The quiet
+testbench at slow_cold gave no ``wake`` transition and no step, and the
+power testbench 1.88 nA at tt and 10.59 nA at fast_hot 20 to 100 us after
+``en`` falls (kw_damp 0.02 and 0.83 nA).
+
+A carrier that really lies above the threshold at enable now engages step 1
+up to a few tens of microseconds later than before, while the doubled
+threshold decays. At 1 Vpp the carrier is far above both, and the step
+engages as before.
+
 Known hazards
 -------------
 

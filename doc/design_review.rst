@@ -355,3 +355,10 @@ of the range sweep at 2 mVpp and slow_cold read around the last chips.
        from ``off``. The first window fell to 1.86 nA at tt and 8.86 nA at
        fast_hot.
      - power at tt and fast_hot, every window, with each block's current
+   * - N6
+     - A 1 mVpp carrier present at enable latched step 1 at slow_cold and
+       ss_res_low.
+     - serious
+     - Low-vt preset switches in kw_damp, gn preset a threshold higher.
+     - wake at eight phases, ``wake_steps``, ``decode_preamble``; 20 seeds
+       at slow_cold

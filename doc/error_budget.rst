@@ -265,6 +265,18 @@ and 1 to 11 percent of bandwidth (ac testbench in the CI run of commit
 f568dd5, 47.06 dB and 976 kHz at tt against 47.17 dB and 1072 kHz in the
 release run of commit 523d5af), and the noise is unchanged at 17.7 uVrms.
 
+When ``settle`` falls with a carrier present, every coupling keeps the
+carrier's value at that moment as a step. Stage 2's coupling (58 us) lifts
+its output to up to 1.5 times the steady swing, and the step reaches the
+comparator's gates through their own high-pass (1.8 pF and 9.6 MOhm,
+17 us). The gates are therefore released with gn a second threshold above
+its rest, and gn falls back through its bias resistor at the same 17 us,
+so the threshold is doubled while the step lasts. With a 1 mVpp carrier
+steady in the tank at enable the gates keep 49.5 to 67.5 mV from balance
+over 20 seeds and eight carrier phases at slow_cold, against a threshold of
+about 146 mV there (wake testbench with ``--samples 20``, commit 2391e0d,
+kw_amp1, kw_amp2 and kw_schmitt extracted).
+
 Stack at hot_low
 ----------------
 
@@ -410,14 +422,20 @@ Wake time
 
    * - Item
      - Design
-     - Measured, wake testbench, later of two carrier phases, extracted
-   * - First assertion with carrier from enable
+     - Measured, wake testbench, extracted
+   * - First assertion with carrier from enable, tank at rest, later of
+       two carrier phases
      - 64 us worst against 100
      - 50.2 us at tt, 64.4 us at slow_cold, 38.0 us at fast_hot, 53.9 us at
        hot_low
+   * - First assertion with the carrier steady in the tank before enable,
+       latest of eight carrier phases
+     - the same
+     - 48.3 us at tt, 61.8 us at slow_cold, 38.2 us at fast_hot, 34.6 us at
+       hot_low (commit 2391e0d)
 
-The wake figures are from ``signoff sim signoff/kobwake.toml wake -j 2`` on
-commit 66884f5. The first assertion depends on the carrier's phase when
+The first row is from ``signoff sim signoff/kobwake.toml wake -j 2`` on
+commit 66884f5, and the second from ``signoff sim`` on commit 2391e0d. The first assertion depends on the carrier's phase when
 ``settle`` falls, and it moves by several microseconds with small changes
 elsewhere in the chain. The two-unit hold capacitor, which moved the hold by
 0.05 us at most, moved the hot_low figure from 59.7 to 53.9 us and the
