@@ -69,7 +69,7 @@ set poff = "$&pull_off"
 * each operating point below is the state 100 us after the supply comes up,
 * because the step latches hold either state at dc and only settle clears
 * them; the sweep above starts from the solver's own point and walks on
-optran 0 0 0 100n 100u 0
+optran 0 0 0 200n 100u 0
 alter ipull dc = $pon
 op
 ac dec 20 1k 100meg

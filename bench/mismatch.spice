@@ -28,10 +28,10 @@ xdecoder en wake data valid kw_decoder_bridge
 * solver, with the same tolerances
 .option klu
 
-* the bridge would cut trtol to 1 for the whole circuit. At 2 the mismatch
-* testbench gives the same wake edges to within 0.1 us at 16 % less CPU,
-* where 3 moves one by 0.8 us and ngspice's default of 7 one by 3 us
-.option xtrtol=2
+* the bridge would cut trtol to 1 for the whole circuit. 3 takes 19 % less
+* CPU than 2 in the 16-chip decode at tt, with the same bits and every wake
+* edge within 0.2 us but two rising ones, which move by a packet (3 us)
+.option xtrtol=3
 
 .tran 50n 1.1m 0 200n
 .control

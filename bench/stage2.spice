@@ -29,7 +29,7 @@ cd2 damp2 0 20f
 set num_threads=1
 * the operating point is the state 100 us after the supply comes up, because
 * the step latches hold either state at dc and only settle clears them
-optran 0 0 0 100n 100u 0
+optran 0 0 0 200n 100u 0
 
 * stack from vss: tail, pair, load drop, at the outputs' common mode
 op

@@ -39,13 +39,13 @@ set saved = ( v(en) v(wake) v(damp1) v(damp2) v(inp) v(inn) v(xdut.settle) v(xdu
 * tank at rest, carrier and en from 0, at 0 and 90 degrees
 * one receiver a run, because two in one circuit cost three times one
 save $saved
-tran 20n 150u 0 50n
+tran 20n 150u 0 200n
 wrdata wake_rest_0.dat $saved
 destroy all
 alterparam phase=1.5708
 reset
 save $saved
-tran 20n 150u 0 50n
+tran 20n 150u 0 200n
 wrdata wake_rest_90.dat $saved
 destroy all
 
@@ -61,7 +61,7 @@ while k < 8
   alterparam enable = $&enable
   reset
   save $saved
-  tran 20n $&stop 0 50n
+  tran 20n $&stop 0 200n
   set file = wake_on_{$&degrees}.dat
   wrdata $file $saved
   destroy all

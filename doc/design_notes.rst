@@ -673,6 +673,41 @@ time than in 50 nA steps, with the same phase margin within 2 degrees. The
 1 us operating-point step in the ac testbench, which would have saved 40 %
 of its time, was taken back (Operating point with 1 us steps).
 
+The wake testbench with the carrier steady before enable runs ten
+single-receiver transients where it ran one with two receivers, and the
+decode after a preamble adds a 16-chip decode at every corner, so three
+settings changed to keep CI inside its half-hour. Each was run by hand or
+through ``signoff sim`` on the circuits of commit 90aac54, drawn blocks
+extracted:
+
+* The wake testbench steps at most 200 ns, as the decode testbenches do,
+  instead of 50 ns. It took 114 s at tt and 104 s at slow_cold against 180
+  and 142 s. Of the twenty first assertions at the two corners, nineteen
+  moved by 0.41 us or less, and one (tt, 45 degrees) came 2.8 us earlier,
+  where the detector counted one packet more at the onset. The latest of
+  the ten, which the testbench reports, was 48.30 us at tt with either
+  limit and moved from 61.79 to 61.87 us at slow_cold.
+* The transient operating points of the ac, noise, stage2 and limiter
+  testbenches take 200 ns steps instead of 100 ns. Over 20 seeds at the four
+  corners (84 runs) the ac testbench gave every gain within 0.003 dB and
+  every bandwidth within 0.02 kHz of the 100 ns run, in 433 s of CPU
+  against 677 s. The noise testbench gave the same figures, stage2 its gain
+  within 0.001 dB, and limiter its phase margin within 0.03 degrees at every
+  corner.
+* The decode testbenches, which carry the decoder's bridge, keep a
+  truncation tolerance of 3 instead of 2. The 16-chip decode at tt took 125 s
+  against 154 s, with the same bits and every ``wake`` edge within 0.2 us
+  but two rising ones, which moved by 3 us, a packet at the onset of a chip.
+  At 3 the decode, decode_mid, decode_strong and decode_preamble testbenches
+  at the four corners, decode_half at tt and the mismatch testbench over its
+  20 seeds gave 0 bit errors, no extra ``wake`` edge, both steps at 10 mVpp
+  and 1 Vpp, none at 1 mVpp, and no quiet transition in any seed.
+
+A step limit of 1 us in the quiet testbench was tried and dropped. It took
+half the time, but read the Schmitt trigger's peak input after 30 us as
+4.84 mV against 1.36 mV at tt and 2.37 against 7.69 mV at slow_cold, so the
+coarse steps change what the testbench sees.
+
 Gain and damping over mismatch seeds
 ------------------------------------
 
