@@ -8,8 +8,8 @@ loaded stages, limits it in an AC-coupled Schmitt trigger, and turns carrier
 activity into the chip stream ``wake`` in an integrating activity detector.
 A synthesisable Manchester decoder, clocked by the host at 1 MHz, recovers
 4 kbps data from ``wake``. The receiver is polled at a low duty cycle, so it
-asserts ``wake`` within 100 us of enable and draws a few nanoamperes when it is
-off.
+asserts ``wake`` within 100 us of enable with a 1 mVpp carrier and draws a few
+nanoamperes when it is off.
 
 .. code-block:: text
 
@@ -94,6 +94,19 @@ so a carrier below the threshold engages no damping step at any carrier
 phase (wake testbench, eight phases, and the decode after a preamble, see
 Electrical characteristics).
 
+A carrier near 1 Vpp that is present from enable engages both damping steps
+while the tank rings up and overloads stage 2. The first assertion of
+``wake`` then comes later than 100 us at tt and slow_cold, and ``wake`` can
+drop once after it first asserts. With 1 Vpp steady in the tank before
+``en`` rises, the first assertion came later than 100 us in five of eight
+carrier phases at tt (up to 158 us) and in four of eight at slow_cold (up to
+217 us), and ``wake`` fell once after it in one phase at tt and two at
+slow_cold. With the carrier starting together with ``en`` from a tank at
+rest, ``wake`` asserted within 76 us at slow_cold and 40 us at fast_hot but
+fell once in two of four phases at slow_cold and one of four at fast_hot.
+These are copies of the wake testbench at 1 Vpp, run by hand on the circuits
+of commit 2391e0d with kw_amp1, kw_amp2 and kw_schmitt extracted.
+
 A strong burst engages step 1 within one carrier period of crossing the
 threshold and step 2 one dwell later, both inside the first carrier chip of
 the burst. The steps stay engaged for the rest of the enable, and ``damp1``
@@ -145,7 +158,8 @@ Pins
      - reference current from the host, clamped to vdd while ``en`` is low
    * - wake
      - out
-     - the demodulated chip stream, high while carrier is present
+     - the demodulated chip stream, high while carrier is present, once the
+       chain has settled after enable (see Operation)
    * - lim
      - out
      - limited carrier from the Schmitt trigger, for test
@@ -222,6 +236,7 @@ Operating conditions
      - 1000
      - mVpp
    * - The same, with no error in 16,000 bits in the model with noise
+       (records of commit f568dd5, before stage 2's load-drop limiter)
      - 0.85
      -
      - 1000
@@ -335,7 +350,8 @@ which must deliver 1 0.
      -
      -
      - 0
-   * - First assertion of ``wake``, carrier from enable (us)
+   * - First assertion of ``wake``, 1 mVpp carrier from enable or steady
+       before it, latest of ten runs (us)
      - 48.1
      - 61.7
      - 38.1
@@ -564,7 +580,9 @@ edge up to 1 Vpp at every corner. On the transistors with the decoder the
 sign-off rows decode without error at 1 mVpp (16-chip burst), 10 mVpp and
 1 Vpp (6-chip burst) at every corner and at 0.5 mVpp at tt (CI run of commit
 bb3fc94). The model with noise decodes 16,000 bits without error over the
-ranges below (``make records``, ``doc/ber_CORNER.csv``).
+ranges below (``make records`` on commit f568dd5, ``doc/ber_CORNER.csv``).
+Those records predate stage 2's load-drop limiter, so the hot_low range is
+that of a chain 1.3 dB weaker than the one shipped (see Bit-error rate).
 
 .. list-table::
    :header-rows: 1
@@ -607,6 +625,10 @@ and 16 data bits are decoded, with Gaussian noise drawn with a fixed seed from
 the output noise density of the corner's ``.noise`` testbench. Each file
 prints the parameters that the curve was drawn with beside it. Where no error
 was seen, the plot shows the 95 % upper bound of 1.9e-4 for 16,000 bits.
+
+These records predate stage 2's load-drop limiter, which raised the chain
+gain at hot_low from 44.94 dB to 46.21 dB (CI run of commit bb3fc94). The
+hot_low records are therefore of a chain 1.3 dB weaker than the one shipped.
 
 The model's parameters below are those that the records of commit f568dd5
 print at the head of each file (``make records``; the offset is the mean of
@@ -719,7 +741,9 @@ False wake
 
 With no carrier, each corner's model runs one hour of noise at the Schmitt
 trigger's input, drawn from that corner's noise density
-(``doc/false_wake_CORNER.csv``, ``make records``).
+(``doc/false_wake_CORNER.csv``, ``make records`` on commit f568dd5). The
+hot_low record, like the bit-error records, is of the chain before stage 2's
+load-drop limiter (see Bit-error rate).
 
 .. list-table::
    :header-rows: 1
@@ -786,7 +810,8 @@ Timing
      - 17.6
      - 14.0
      - bias
-   * - First assertion of ``wake``, carrier from enable (us)
+   * - First assertion of ``wake``, 1 mVpp carrier from enable or steady
+       before it, latest of ten runs (us)
      - 48.1
      - 61.7
      - 38.1
@@ -811,8 +836,13 @@ Timing
      -
      - power
 
-The wake testbench starts the carrier and ``en`` together with the tank at
-rest, at two carrier phases, and reports the later. The power testbench
+The wake testbench runs one receiver at a time, the carrier and ``en``
+together from a tank at rest at 0 and 90 degrees and the carrier steady in
+the tank before ``en`` rises at eight phases from 0 to 315 degrees, and
+reports the latest first assertion of the ten. From a tank at rest at 180
+and 270 degrees, which it does not run, the first assertion came at 58.4 and
+56.0 us at slow_cold, earlier than at 0 and 90 degrees (copies of the
+testbench run by hand on the circuits of commit 2391e0d). The power testbench
 enables the receiver with carrier for 300 us and then lowers ``en``, so the
 off current includes the discharge of every node that the active period
 charged. The drop across kw_bias's series switch is at most 5 mV

@@ -1,6 +1,6 @@
 # Kobwake
 
-Kobwake is a 125 kHz on-off-keyed LF wake-up receiver IP for a tyre-pressure sensor chip, built in SKY130 on 1.8 V devices. It amplifies a 1 mVpp differential carrier from the antenna tank, limits it, turns carrier activity into the chip stream `wake`, and a Manchester decoder clocked by the host recovers 4 kbps data from it. It decodes from 1 mVpp to 1 Vpp across the tank at every corner, runs from 1.62 to 1.98 V over -40 to 125 C, asserts `wake` within 100 us of enable, and draws a few nanoamperes when off.
+Kobwake is a 125 kHz on-off-keyed LF wake-up receiver IP for a tyre-pressure sensor chip, built in SKY130 on 1.8 V devices. It amplifies a 1 mVpp differential carrier from the antenna tank, limits it, turns carrier activity into the chip stream `wake`, and a Manchester decoder clocked by the host recovers 4 kbps data from it. It decodes from 1 mVpp to 1 Vpp across the tank at every corner, runs from 1.62 to 1.98 V over -40 to 125 C, asserts `wake` within 100 us of enable with a 1 mVpp carrier, and draws a few nanoamperes when off.
 
 ```
             +--------+     +--------+     +------------+     +-------------+
@@ -62,7 +62,7 @@ Every figure below is from `signoff run signoff/kobwake.toml` in the clean-clone
 | Phase margin of stage 2's load-drop loop (degrees) | at least 45 | 78.6 | 76.7 | 83.0 | 82.2 |
 | Stage 2 swing at 1 Vpp above the step-1 threshold (mV) | at least 100 | 1450 | 1182 | 1566 | 1227 |
 
-The 6-chip burst of the wide-range rows is the chips 01 01 10, which must deliver 1 0. The sweep `make decode-range` on commit 4913b6b (the 8-chip burst of that commit, 0.5 mVpp to 1 Vpp at three points a decade, `doc/decode_range_CORNER.csv`) decoded every point from 1 mVpp to 1 Vpp without a bit error and with exactly the keying envelope's `wake` edges at every corner, and 0.5 mVpp at tt, slow_cold and fast_hot; 0.5 mVpp at hot_low failed (`valid` never strobes). That sweep predates the detector's one-shot per edge and has not been run again. The model, with the chain's own noise, decodes 16,000 bits without error from 0.6 mVpp at tt and fast_hot, 0.7 mVpp at slow_cold and 0.85 mVpp at hot_low up to 1 Vpp at every corner (`make records`), and saw no false wake and no damping step in an hour of noise at any corner.
+The 6-chip burst of the wide-range rows is the chips 01 01 10, which must deliver 1 0. The sweep `make decode-range` on commit 4913b6b (the 8-chip burst of that commit, 0.5 mVpp to 1 Vpp at three points a decade, `doc/decode_range_CORNER.csv`) decoded every point from 1 mVpp to 1 Vpp without a bit error and with exactly the keying envelope's `wake` edges at every corner, and 0.5 mVpp at tt, slow_cold and fast_hot; 0.5 mVpp at hot_low failed (`valid` never strobes). That sweep predates the detector's one-shot per edge and has not been run again. The model, with the chain's own noise, decodes 16,000 bits without error from 0.6 mVpp at tt and fast_hot, 0.7 mVpp at slow_cold and 0.85 mVpp at hot_low up to 1 Vpp at every corner (`make records` on commit f568dd5, before stage 2's load-drop limiter, so the hot_low record is of a chain 1.3 dB weaker than the one shipped), and saw no false wake and no damping step in an hour of noise at any corner.
 
 Under mismatch the gain holds at every corner. Stage 2 limits its own load drop, so that at hot_low, where the PTAT drop leaves its pair little room, a tail a few percent high over mismatch no longer puts the pair in triode. The ac testbench over 20 seeds (`signoff sim ... ac --samples 20`, drawn blocks extracted) gives 46.07 to 47.86, 44.04 to 46.54, 47.72 to 48.81 and 44.53 to 46.38 dB at tt, slow_cold, fast_hot and hot_low (commits 678af50 and 1ba1f06), against 32.5 to 46.4 dB at hot_low before the limiter, and the `gain_seeds` row holds it. The 4-chip burst at 1 mVpp over the 20 seeds (`make -j 4 mismatch-seeds` on commit 678af50, drawn blocks extracted, `doc/mismatch_CORNER.csv`) decodes in every seed at every corner, and the 16-chip burst at 1 Vpp over the same seeds at hot_low (`doc/mismatch_strong_hot_low.csv`) decodes in every seed, with both damping steps engaged and no extra `wake` edge. `signoff/pending` is empty.
 
