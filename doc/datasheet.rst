@@ -320,7 +320,7 @@ Electrical characteristics
 --------------------------
 
 The figures are from ``signoff run signoff/kobwake.toml`` in the clean-clone
-run of ``.ci/run`` on commit bb3fc94 (see Verification), in which kw_amp1,
+run of ``.ci/run`` on commit 7b367e9 (see Verification), in which kw_amp1,
 kw_amp2 and kw_schmitt are simulated from their extracted layouts and kw_bias,
 kw_detector and kw_damp from their schematics with estimated wire loads. The
 source is the 1 mVpp carrier across the tank of Q 10 unless a row says
@@ -352,9 +352,9 @@ which must deliver 1 0.
      - 0
    * - First assertion of ``wake``, 1 mVpp carrier from enable or steady
        before it, latest of ten runs (us)
-     - 48.1
-     - 61.7
-     - 38.1
+     - 48.3
+     - 61.9
+     - 39.3
      - 41.9
      - at most 100
    * - Two-stage gain at 125 kHz (dB)
@@ -367,7 +367,7 @@ which must deliver 1 0.
      - 966
      - 872
      - 1091
-     - 1180
+     - 1179
      - at least 500
    * - Input-referred noise, 20 kHz to 1 MHz (uVrms)
      - 17.66
@@ -394,7 +394,7 @@ which must deliver 1 0.
      -
      - at most 90
    * - Powered-down current, 20 to 100 us after ``en`` falls (nA)
-     - 1.86
+     - 1.88
      -
      -
      -
@@ -402,7 +402,7 @@ which must deliver 1 0.
    * - The same at fast_hot, stretch (nA)
      -
      -
-     - 10.57
+     - 10.59
      -
      - at most 1000
    * - 16-chip burst at 0.5 mVpp, stretch, bit errors
@@ -412,10 +412,10 @@ which must deliver 1 0.
      -
      - 0
    * - Model gain at 125 kHz against the transistors (dB)
-     - 0.018
-     - 0.019
-     - 0.024
-     - 0.021
+     - 0.020
+     - 0.020
+     - 0.023
+     - 0.022
      - at most 1
    * - Decoder testbench failures
      - 0
@@ -484,22 +484,22 @@ which must deliver 1 0.
      - 0
      - 0
    * - Step threshold, multiple of the Schmitt hysteresis
-     - 4.63
-     - 3.77
-     - 5.16
+     - 4.49
+     - 3.80
      - 5.12
+     - 5.26
      - 3 to 5.5
    * - Overdrive left when step 1 engages
-     - 2.09
-     - 1.79
-     - 2.21
-     - 2.20
+     - 2.03
+     - 1.80
+     - 2.19
+     - 2.26
      - at least 1.5
    * - Overdrive left when step 2 engages
-     - 2.00
-     - 1.66
-     - 2.18
+     - 1.94
+     - 1.68
      - 2.16
+     - 2.22
      - at least 1.5
    * - Dwell from step 1 until step 2 may engage (us)
      - 34.1
@@ -551,10 +551,29 @@ which must deliver 1 0.
      - at least 45
    * - Stage 2 swing at 1 Vpp above the step-1 threshold (mV)
      - 1450
-     - 1182
-     - 1566
-     - 1227
+     - 1180
+     - 1570
+     - 1228
      - at least 100
+   * - Damping steps latched by a 1 mVpp carrier steady in the tank at
+       enable, eight carrier phases
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 16-chip burst at 1 mVpp after a preamble on at enable, bit errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Damping steps latched by that preamble
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
 
 
 The damp, pins and detector rows come from their own testbenches (damp with
@@ -577,9 +596,9 @@ overdrive and the undamped ring-down, as before. Above it kw_damp shortens
 the ring-down, and the analysis in the error budget (Wide range) bounds the
 skew of ``wake`` at 46 us or less against the decoder's 59.5 us from the low
 edge up to 1 Vpp at every corner. On the transistors with the decoder the
-sign-off rows decode without error at 1 mVpp (16-chip burst), 10 mVpp and
-1 Vpp (6-chip burst) at every corner and at 0.5 mVpp at tt (CI run of commit
-bb3fc94). The model with noise decodes 16,000 bits without error over the
+sign-off rows decode without error at 1 mVpp (16-chip burst, also after a
+preamble on at enable), 10 mVpp and 1 Vpp (6-chip burst) at every corner and
+at 0.5 mVpp at tt (CI run of commit 7b367e9). The model with noise decodes 16,000 bits without error over the
 ranges below (``make records`` on commit f568dd5, ``doc/ber_CORNER.csv``).
 Those records predate stage 2's load-drop limiter, so the hot_low range is
 that of a chain 1.3 dB weaker than the one shipped (see Bit-error rate).
@@ -812,27 +831,27 @@ Timing
      - bias
    * - First assertion of ``wake``, 1 mVpp carrier from enable or steady
        before it, latest of ten runs (us)
-     - 48.1
-     - 61.7
-     - 38.1
+     - 48.3
+     - 61.9
+     - 39.3
      - 41.9
      - wake
    * - Supply current 20 to 100 us after ``en`` falls (nA)
-     - 1.86
+     - 1.88
      -
-     - 10.57
+     - 10.59
      -
      - power
    * - Supply current 300 to 400 us after ``en`` falls (nA)
-     - 0.48
+     - 0.49
      -
-     - 9.49
+     - 9.52
      -
      - power
    * - Supply current 900 to 1000 us after ``en`` falls (nA)
-     - 0.37
+     - 0.38
      -
-     - 9.58
+     - 9.60
      -
      - power
 
@@ -849,7 +868,7 @@ charged. The drop across kw_bias's series switch is at most 5 mV
 (slow_cold). The bias figures are from ``signoff sim
 signoff/kobwake.toml bias`` at the four corners on commit 66884f5, on the
 schematic, since that testbench is not a sign-off row. The others are from
-the CI run of commit bb3fc94.
+the CI run of commit 7b367e9.
 
 Gain against frequency
 ----------------------
@@ -891,8 +910,10 @@ shunt Rs divides the envelope's level and time constant by (Rt + Rs) / Rs.
 The chain stays linear at every amplitude, so the model does not show the
 stages saturating as the transistors do at large inputs.
 
-The model is compared with the transistors in the same sign-off run. Only the
-gain is a sign-off row. The upper -3 dB frequency comes out high because one
+The model is compared with the transistors in the sign-off run of the CI run
+of commit 7b367e9, whose ``model`` bench prints the model's figures beside
+the transistors' from the ac, noise and detector testbenches. Only the gain
+is a sign-off row. The upper -3 dB frequency comes out high because one
 pole a stage leaves out the higher poles. The records draw the noise up to
 2 MHz through the same response, so they overstate the noise above 1 MHz
 slightly, which errs towards more errors and wakes.
@@ -906,33 +927,33 @@ slightly, which errs towards more errors and wakes.
      - fast_hot
      - hot_low
    * - Gain at 125 kHz (dB)
-     - 47.16, 47.17
-     - 45.50, 45.52
-     - 48.46, 48.46
-     - 45.30, 45.30
+     - 47.06, 47.05
+     - 45.41, 45.39
+     - 48.36, 48.34
+     - 46.23, 46.21
    * - Upper -3 dB frequency (kHz)
-     - 1209, 1072
-     - 1137, 991
-     - 1315, 1183
-     - 1270, 1157
+     - 1106, 966
+     - 1012, 872
+     - 1230, 1091
+     - 1322, 1179
    * - Input noise, 20 kHz to 1 MHz (uVrms)
-     - 17.65, 17.65
-     - 16.30, 16.30
+     - 17.65, 17.66
+     - 16.30, 16.31
      - 19.49, 19.50
-     - 19.43, 19.43
+     - 19.44, 19.44
    * - Detector assert delay (us)
-     - 20.77, 20.47
-     - 21.16, 21.05
-     - 16.73, 16.41
-     - 13.00, 12.87
+     - 20.76, 20.43
+     - 21.38, 21.08
+     - 16.68, 16.41
+     - 12.98, 12.81
    * - Detector hold (us)
-     - 19.14, 18.87
-     - 24.16, 23.87
-     - 15.91, 15.64
-     - 12.16, 11.92
+     - 19.13, 18.87
+     - 24.18, 23.92
+     - 15.87, 15.59
+     - 12.17, 11.92
 
 The model's detector replays the detector testbench's 125 kHz edges, and its
-timing differs from the transistors' by at most 0.32 us.
+timing differs from the transistors' by at most 0.33 us.
 
 The kernel is compiled with numba. A plain numpy version of the same chain,
 event by event, is kept for comparison, and both give identical outputs.
@@ -1014,7 +1035,7 @@ The routed decoder, as the flow draws it in the sign-off run, is below.
 Verification
 ------------
 
-``.ci/run`` on a clean clone of commit bb3fc94 with an empty HOME ended with
+``.ci/run`` on a clean clone of commit 7b367e9 with an empty HOME ended with
 ``SIGNOFF PASS`` on all four configurations: ``signoff/kobwake.toml`` with
 every locked row and the project's own rows met at the four corners and the
 20 seeds (the gain over the seeds at every corner among them), and its four planted faults (a bias sink of the wrong length, a
@@ -1023,7 +1044,7 @@ settle does not clear, a decoder that samples at half a bit) each caught.
 Each drawn block's own configuration (``signoff/kw_amp1.toml``,
 ``kw_amp2.toml``, ``kw_schmitt.toml``) checks DRC, LVS and its gain or
 hysteresis on the extracted netlist, and the kw_schmitt one catches the fifth
-planted fault, in the layout. The run took 27 min 53 s on 8 cores with
+planted fault, in the layout. The run took 15 min 2 s on 8 cores with
 nothing else running. No ``--release`` run was made of that commit, and
 ``signoff/pending`` is empty.
 

@@ -708,6 +708,15 @@ half the time, but read the Schmitt trigger's peak input after 30 us as
 4.84 mV against 1.36 mV at tt and 2.37 against 7.69 mV at slow_cold, so the
 coarse steps change what the testbench sees.
 
+The clean-clone CI run of commit 7b367e9 took 15 min 2 s (spec check 686 s,
+faults 129 s), with the 38 rows met. Summed from the run folders as above,
+the gain over the seeds cost 352 s of CPU (84 ac runs of at most 6 s), the
+mismatch testbench 1034 s, the 16-chip decodes 690 s, the decode after a
+preamble 499 s and the wake testbench 428 s. The two settings account for
+about a third of each ac run and a fifth of each decode, so most of the fall
+from 27 min 53 s (commit bb3fc94) lies in the machine, which was not
+measured.
+
 Gain and damping over mismatch seeds
 ------------------------------------
 

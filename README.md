@@ -21,23 +21,23 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below is from `signoff run signoff/kobwake.toml` in the clean-clone run of `.ci/run` on commit bb3fc94, which ended in `SIGNOFF PASS`. kw_amp1, kw_amp2 and kw_schmitt are simulated from their extracted layouts in every testbench, and kw_bias, kw_detector and kw_damp from their schematics with estimated wire loads, so `signoff` prints the rows as met "on the schematic". The wide-range rows, the detector row and the last four rows (the gain over 20 mismatch seeds and stage 2's load-drop limiter) are the project's own, beyond the specification. The model row compares the Python model with the transistors, and the decoder rows are the logic simulation and the routed decoder.
+Every figure below is from `signoff run signoff/kobwake.toml` in the clean-clone run of `.ci/run` on commit 7b367e9, which ended in `SIGNOFF PASS`. kw_amp1, kw_amp2 and kw_schmitt are simulated from their extracted layouts in every testbench, and kw_bias, kw_detector and kw_damp from their schematics with estimated wire loads, so `signoff` prints the rows as met "on the schematic". The wide-range rows, the detector row and the last seven rows (the gain over 20 mismatch seeds, stage 2's load-drop limiter and a carrier already present at enable) are the project's own, beyond the specification. The model row compares the Python model with the transistors, and the decoder rows are the logic simulation and the routed decoder.
 
 | Row | Limit | tt | slow_cold | fast_hot | hot_low |
 |---|---|---|---|---|---|
 | 16-chip burst at 1 mVpp, bit errors | 0 | 0 | 0 | 0 | 0 |
 | 4-chip burst at 1 mVpp, bit errors, 20 mismatch seeds | 0 | 0 in every seed |  |  |  |
-| First assertion of `wake`, carrier from enable (us) | at most 100 | 48.1 | 61.7 | 38.1 | 41.9 |
+| First assertion of `wake`, 1 mVpp carrier from enable or steady before it, latest of ten runs (us) | at most 100 | 48.3 | 61.9 | 39.3 | 41.9 |
 | Two-stage gain at 125 kHz (dB) | at least 43 | 47.05 | 45.39 | 48.34 | 46.21 |
-| Upper -3 dB frequency (kHz) | at least 500 | 966 | 872 | 1091 | 1180 |
+| Upper -3 dB frequency (kHz) | at least 500 | 966 | 872 | 1091 | 1179 |
 | Input-referred noise, 20 kHz to 1 MHz (uVrms) | at most 25 | 17.66 | 16.31 | 19.50 | 19.44 |
 | `wake` transitions in 2 ms with no carrier | 0 | 0 | 0 | 0 | 0 |
 | `wake` transitions in 0.5 ms, 20 mismatch seeds | 0 | 0 in every seed |  |  |  |
 | Active power at 1.8 V, IREF included (uW) | at most 90 | 63.4 |  |  |  |
-| Powered-down current, 20 to 100 us after `en` falls (nA) | at most 50 | 1.86 |  |  |  |
-| The same at fast_hot, stretch (nA) | at most 1000 |  |  | 10.57 |  |
+| Powered-down current, 20 to 100 us after `en` falls (nA) | at most 50 | 1.88 |  |  |  |
+| The same at fast_hot, stretch (nA) | at most 1000 |  |  | 10.59 |  |
 | 16-chip burst at 0.5 mVpp, stretch, bit errors | 0 | 0 |  |  |  |
-| Model gain at 125 kHz against the transistors (dB) | at most 1 | 0.018 | 0.019 | 0.024 | 0.021 |
+| Model gain at 125 kHz against the transistors (dB) | at most 1 | 0.020 | 0.020 | 0.023 | 0.022 |
 | Decoder testbench failures | 0 | 0 |  |  |  |
 | Decoder outputs unknown after reset | 0 | 0 |  |  |  |
 | Routed decoder, worst setup slack, slow and fast (ns) | at least 0 | 48.83 |  |  |  |
@@ -49,9 +49,9 @@ Every figure below is from `signoff run signoff/kobwake.toml` in the clean-clone
 | 6-chip burst at 10 mVpp, extra `wake` edges | 0 | 0 | 0 | 0 | 0 |
 | Damping steps engaged by the 1 mVpp burst | 0 | 0 | 0 | 0 | 0 |
 | Damping steps engaged in 2 ms with no carrier | 0 | 0 | 0 | 0 | 0 |
-| Step threshold, multiple of the Schmitt hysteresis | 3 to 5.5 | 4.63 | 3.77 | 5.16 | 5.12 |
-| Overdrive left when step 1 engages | at least 1.5 | 2.09 | 1.79 | 2.21 | 2.20 |
-| Overdrive left when step 2 engages | at least 1.5 | 2.00 | 1.66 | 2.18 | 2.16 |
+| Step threshold, multiple of the Schmitt hysteresis | 3 to 5.5 | 4.49 | 3.80 | 5.12 | 5.26 |
+| Overdrive left when step 1 engages | at least 1.5 | 2.03 | 1.80 | 2.19 | 2.26 |
+| Overdrive left when step 2 engages | at least 1.5 | 1.94 | 1.68 | 2.16 | 2.22 |
 | Dwell from step 1 until step 2 may engage (us) | 15 to 60 | 34.1 | 44.0 | 25.9 | 21.6 |
 | Steps left after `en` is dropped and raised | 0 | 0 | 0 | 0 | 0 |
 | Antenna pins below vdd, 1 Vpp across the tank (V) | at least 0 | 0.27 | 0.39 | 0.13 | 0.13 |
@@ -60,11 +60,16 @@ Every figure below is from `signoff run signoff/kobwake.toml` in the clean-clone
 | Two-stage gain at 125 kHz, least of 20 mismatch seeds (dB) | at least 43 | 46.07 | 44.04 | 47.72 | 44.53 |
 | Stage 2 pair headroom at rest (V) | at least 0.25 | 0.735 | 0.845 | 0.508 | 0.287 |
 | Phase margin of stage 2's load-drop loop (degrees) | at least 45 | 78.6 | 76.7 | 83.0 | 82.2 |
-| Stage 2 swing at 1 Vpp above the step-1 threshold (mV) | at least 100 | 1450 | 1182 | 1566 | 1227 |
+| Stage 2 swing at 1 Vpp above the step-1 threshold (mV) | at least 100 | 1450 | 1180 | 1570 | 1228 |
+| Damping steps latched by a 1 mVpp carrier steady in the tank at enable, eight phases | 0 | 0 | 0 | 0 | 0 |
+| 16-chip burst at 1 mVpp after a preamble on at enable, bit errors | 0 | 0 | 0 | 0 | 0 |
+| Damping steps latched by that preamble | 0 | 0 | 0 | 0 | 0 |
 
 The 6-chip burst of the wide-range rows is the chips 01 01 10, which must deliver 1 0. The sweep `make decode-range` on commit 4913b6b (the 8-chip burst of that commit, 0.5 mVpp to 1 Vpp at three points a decade, `doc/decode_range_CORNER.csv`) decoded every point from 1 mVpp to 1 Vpp without a bit error and with exactly the keying envelope's `wake` edges at every corner, and 0.5 mVpp at tt, slow_cold and fast_hot; 0.5 mVpp at hot_low failed (`valid` never strobes). That sweep predates the detector's one-shot per edge and has not been run again. The model, with the chain's own noise, decodes 16,000 bits without error from 0.6 mVpp at tt and fast_hot, 0.7 mVpp at slow_cold and 0.85 mVpp at hot_low up to 1 Vpp at every corner (`make records` on commit f568dd5, before stage 2's load-drop limiter, so the hot_low record is of a chain 1.3 dB weaker than the one shipped), and saw no false wake and no damping step in an hour of noise at any corner.
 
 Under mismatch the gain holds at every corner. Stage 2 limits its own load drop, so that at hot_low, where the PTAT drop leaves its pair little room, a tail a few percent high over mismatch no longer puts the pair in triode. The ac testbench over 20 seeds (`signoff sim ... ac --samples 20`, drawn blocks extracted) gives 46.07 to 47.86, 44.04 to 46.54, 47.72 to 48.81 and 44.53 to 46.38 dB at tt, slow_cold, fast_hot and hot_low (commits 678af50 and 1ba1f06), against 32.5 to 46.4 dB at hot_low before the limiter, and the `gain_seeds` row holds it. The 4-chip burst at 1 mVpp over the 20 seeds (`make -j 4 mismatch-seeds` on commit 678af50, drawn blocks extracted, `doc/mismatch_CORNER.csv`) decodes in every seed at every corner, and the 16-chip burst at 1 Vpp over the same seeds at hot_low (`doc/mismatch_strong_hot_low.csv`) decodes in every seed, with both damping steps engaged and no extra `wake` edge. `signoff/pending` is empty.
+
+The sensor polls the receiver, so the carrier of a wake-up is often already in the tank when `en` rises. Every coupling then releases it at once as `settle` falls, and stage 2's output swings up to 1.5 times its steady level for a few tens of microseconds. kw_damp's comparator therefore starts with twice its threshold, which falls back to it at the same rate. With a 1 mVpp carrier steady before enable at eight carrier phases, no damping step latches at any corner, and over 20 mismatch seeds at slow_cold the comparator's gates keep 49.5 to 67.5 mV from balance against a threshold of about 146 mV (`signoff sim signoff/kobwake.toml wake --corner slow_cold --samples 20` on commit 2391e0d, drawn blocks extracted). A 16-chip burst after a 1 mVpp preamble that is on at enable decodes at every corner.
 
 The error budget, with the wide-range analysis, is in `doc/error_budget.rst`, the crossings in `doc/crossings.rst`, the design review in `doc/design_review.rst`, and the failures met on the way in `doc/design_notes.rst`.
 
@@ -94,7 +99,7 @@ The first command installs the Python packages and runs the 16-chip decode at tt
 | `make datasheet-plots` | the datasheet's plots, from the last `signoff run signoff/kobwake.toml` and the model records |
 | `make layout-png` | the layout pictures in `doc/` |
 
-`.ci/run` checks the tools, installs the Python packages, and calls `make` and `make test`. On a clean clone of commit bb3fc94 with an empty HOME on 8 cores, with nothing else running, it took 27 min 53 s wall: 228 pytest cases passed, and all four configurations ended in `SIGNOFF PASS`, `signoff/kobwake.toml` with its 35 rows met (spec check 1338 s) and its four planted faults caught (228 s), and `signoff/kw_schmitt.toml` with its planted layout fault caught. Most of the time is the transient testbenches with the decoder and the ac testbench over 20 seeds at four corners; the design notes (CI over its half-hour) give what each costs and the settings that keep it down.
+`.ci/run` checks the tools, installs the Python packages, and calls `make` and `make test`. On a clean clone of commit 7b367e9 with an empty HOME on 8 cores, with nothing else running, it took 15 min 2 s wall: 243 pytest cases passed, and all four configurations ended in `SIGNOFF PASS`, `signoff/kobwake.toml` with its 38 rows met (spec check 686 s) and its four planted faults caught (129 s), and `signoff/kw_schmitt.toml` with its planted layout fault caught. Most of the time is the transient testbenches with the decoder and the ac testbench over 20 seeds at four corners; the design notes (CI over its half-hour) give what each costs and the settings that keep it down.
 
 The sign-off command `signoff` judges every row of the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
 
