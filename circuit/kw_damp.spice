@@ -34,9 +34,10 @@ xrbp gp cma vss sky130_fd_pr__res_high_po_0p35 l=9600
 xrbn gn cmb vss sky130_fd_pr__res_high_po_0p35 l=9600
 
 * gate preset, low-vt transmission gates as in kw_amp2
-* a standard-vt nfet alone hardly conducts at gn's 0.9 V at ss, -40 C and
-* 1.62 V, and gates released short of cma and cmb lower the threshold just
-* when a carrier present at enable comes through every coupling at once
+* a standard-vt nfet alone hardly conducts at gn's level near 1 V at ss,
+* -40 C and 1.62 V, and gates released short of their levels lower the
+* threshold just when a carrier present at enable comes through every
+* coupling at once
 * the lvt pfet's shortest length is 0.35
 xssp gp settle cma vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xssn gn settle cmh vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
