@@ -88,7 +88,7 @@ carrier has built up in the tank and the detector has integrated it.
 When the sensor polls in a field, the carrier is already in the tank as
 ``en`` rises. As ``settle`` falls, each coupling keeps the carrier's value
 at that moment as a step that decays over tens of microseconds, and stage
-2's output swings up to 1.5 times its steady level. kw_damp's comparator
+2's output swings up to about 1.8 times its steady level. kw_damp's comparator
 starts with twice its threshold, which falls back to it at the same rate,
 so a carrier below the threshold engages no damping step at any carrier
 phase (wake testbench, eight phases, and the decode after a preamble, see

@@ -1170,8 +1170,11 @@ slow_cold against the 146 mV of the threshold (``preset_mv`` of the wake
 testbench). When ``settle`` falls every coupling releases the carrier at
 once. Stage 2's coupling (four 30 um units and 8 MOhm, about 58 us) keeps
 its input's value at that moment as a step, so stage 2's output peaks at up
-to 1.5 times its steady swing (158 against 107 mV at slow_cold and 225
-degrees) and the lowered threshold was crossed within 4 us.
+to about 1.8 times its steady swing, and the lowered threshold was crossed
+within 4 us. In copies of the wake testbench with stage 2's outputs saved
+(by hand, with the first repair below), the differential peak in the first
+20 us reached 158, 204 and 237 mV at slow_cold, tt and fast_hot against 93,
+112 and 130 mV for 1 mVpp at the ac testbench's gain.
 
 Two repairs were tried, both at the preset:
 

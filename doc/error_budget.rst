@@ -267,7 +267,7 @@ release run of commit 523d5af), and the noise is unchanged at 17.7 uVrms.
 
 When ``settle`` falls with a carrier present, every coupling keeps the
 carrier's value at that moment as a step. Stage 2's coupling (58 us) lifts
-its output to up to 1.5 times the steady swing, and the step reaches the
+its output to up to about 1.8 times the steady swing, and the step reaches the
 comparator's gates through their own high-pass (1.8 pF and 9.6 MOhm,
 17 us). The gates are therefore released with gn a second threshold above
 its rest, and gn falls back through its bias resistor at the same 17 us,

@@ -69,7 +69,7 @@ The 6-chip burst of the wide-range rows is the chips 01 01 10, which must delive
 
 Under mismatch the gain holds at every corner. Stage 2 limits its own load drop, so that at hot_low, where the PTAT drop leaves its pair little room, a tail a few percent high over mismatch no longer puts the pair in triode. The ac testbench over 20 seeds (`signoff sim ... ac --samples 20`, drawn blocks extracted) gives 46.07 to 47.86, 44.04 to 46.54, 47.72 to 48.81 and 44.53 to 46.38 dB at tt, slow_cold, fast_hot and hot_low (commits 678af50 and 1ba1f06), against 32.5 to 46.4 dB at hot_low before the limiter, and the `gain_seeds` row holds it. The 4-chip burst at 1 mVpp over the 20 seeds (`make -j 4 mismatch-seeds` on commit 678af50, drawn blocks extracted, `doc/mismatch_CORNER.csv`) decodes in every seed at every corner, and the 16-chip burst at 1 Vpp over the same seeds at hot_low (`doc/mismatch_strong_hot_low.csv`) decodes in every seed, with both damping steps engaged and no extra `wake` edge. `signoff/pending` is empty.
 
-The sensor polls the receiver, so the carrier of a wake-up is often already in the tank when `en` rises. Every coupling then releases it at once as `settle` falls, and stage 2's output swings up to 1.5 times its steady level for a few tens of microseconds. kw_damp's comparator therefore starts with twice its threshold, which falls back to it at the same rate. With a 1 mVpp carrier steady before enable at eight carrier phases, no damping step latches at any corner, and over 20 mismatch seeds at slow_cold the comparator's gates keep 49.5 to 67.5 mV from balance against a threshold of about 146 mV (`signoff sim signoff/kobwake.toml wake --corner slow_cold --samples 20` on commit 2391e0d, drawn blocks extracted). A 16-chip burst after a 1 mVpp preamble that is on at enable decodes at every corner.
+The sensor polls the receiver, so the carrier of a wake-up is often already in the tank when `en` rises. Every coupling then releases it at once as `settle` falls, and stage 2's output swings up to about 1.8 times its steady level for a few tens of microseconds. kw_damp's comparator therefore starts with twice its threshold, which falls back to it at the same rate. With a 1 mVpp carrier steady before enable at eight carrier phases, no damping step latches at any corner, and over 20 mismatch seeds at slow_cold the comparator's gates keep 49.5 to 67.5 mV from balance against a threshold of about 146 mV (`signoff sim signoff/kobwake.toml wake --corner slow_cold --samples 20` on commit 2391e0d, drawn blocks extracted). A 16-chip burst after a 1 mVpp preamble that is on at enable decodes at every corner.
 
 The error budget, with the wide-range analysis, is in `doc/error_budget.rst`, the crossings in `doc/crossings.rst`, the design review in `doc/design_review.rst`, and the failures met on the way in `doc/design_notes.rst`.
 
