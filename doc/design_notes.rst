@@ -1213,10 +1213,11 @@ testbench at slow_cold gave no ``wake`` transition and no step, and the
 power testbench 1.88 nA at tt and 10.59 nA at fast_hot 20 to 100 us after
 ``en`` falls (kw_damp 0.02 and 0.83 nA).
 
-A carrier that really lies above the threshold at enable now engages step 1
-up to a few tens of microseconds later than before, while the doubled
-threshold decays. At 1 Vpp the carrier is far above both, and the step
-engages as before.
+By the same decay, a carrier just above the threshold at enable engages
+step 1 later than before, by up to a few tens of microseconds; that case was
+not run. At 1 Vpp steady in the tank before enable (copies of the wake
+testbench by hand, commit 2391e0d) step 1 engaged 33.7 to 41.1 us after
+enable at slow_cold, where settle falls at 33.7 us.
 
 Known hazards
 -------------
