@@ -231,11 +231,16 @@ CARRIER_PERIOD = 1 / CARRIER_HZ
 EN_EDGE = 0.1e-6
 
 
-def enable_moment(record):
-    time = record.data["time"]
-    moment = first_rising(time, record.data["v(en)"], record.threshold)
+def en_rise(record):
+    moment = first_rising(record.data["time"], record.data["v(en)"], record.threshold)
     if moment is None:
         raise MeasureError("en never rises")
+    return moment
+
+
+def enable_moment(record):
+    time = record.data["time"]
+    moment = en_rise(record)
     if time[-1] < moment + WAKE_WINDOW - EN_EDGE:
         raise MeasureError(f"record ends at {time[-1]:.7g} s, short of {WAKE_WINDOW * 1e6:g} us after en")
     return moment
@@ -302,9 +307,7 @@ def measure_wake(record):
 def measure_decode_preamble(record):
     if not record.start > 0:
         raise MeasureError("the burst's start (--from) is needed")
-    enable = first_rising(record.data["time"], record.data["v(en)"], record.threshold)
-    if enable is None:
-        raise MeasureError("en never rises")
+    enable = en_rise(record)
     delivered = record.bits()
     return [
         ("bit_errors", edit_distance(delivered, record.expect)),
