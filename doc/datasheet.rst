@@ -96,16 +96,22 @@ Electrical characteristics).
 
 A carrier near 1 Vpp that is present from enable engages both damping steps
 while the tank rings up and overloads stage 2. The first assertion of
-``wake`` then comes later than 100 us at tt and slow_cold, and ``wake`` can
-drop once after it first asserts. With 1 Vpp steady in the tank before
+``wake`` can then come later than 100 us at tt and slow_cold, and ``wake``
+can drop once after it first asserts. With 1 Vpp steady in the tank before
 ``en`` rises, the first assertion came later than 100 us in five of eight
 carrier phases at tt (up to 158 us) and in four of eight at slow_cold (up to
 217 us), and ``wake`` fell once after it in one phase at tt and two at
 slow_cold. With the carrier starting together with ``en`` from a tank at
-rest, ``wake`` asserted within 76 us at slow_cold and 40 us at fast_hot but
-fell once in two of four phases at slow_cold and one of four at fast_hot.
-These are copies of the wake testbench at 1 Vpp, run by hand on the circuits
-of commit 2391e0d with kw_amp1, kw_amp2 and kw_schmitt extracted.
+rest, the first assertion depends on the carrier phase. At slow_cold it came
+within 77 us in six of eight phases, but 177 and 179 us after ``en`` at 45
+and 225 degrees, and ``wake`` fell once after it at 0 and
+180 degrees. At fast_hot it came within 41 us in all eight phases, and
+``wake`` fell once after it in one of the four phases 0, 90, 180 and 270
+degrees. These are copies of the wake testbench at 1 Vpp, run by hand with
+kw_amp1, kw_amp2 and kw_schmitt extracted: the carrier steady before
+``en`` and the four phases from rest at fast_hot on commit 2391e0d, the
+eight phases from rest at slow_cold and fast_hot on commit 0a7d01d, whose
+circuits are those of 2391e0d.
 
 A strong burst engages step 1 within one carrier period of crossing the
 threshold and step 2 one dwell later, both inside the first carrier chip of

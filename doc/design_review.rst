@@ -362,3 +362,10 @@ of the range sweep at 2 mVpp and slow_cold read around the last chips.
      - Low-vt preset switches in kw_damp, gn preset a threshold higher.
      - wake at eight phases, ``wake_steps``, ``decode_preamble``; 20 seeds
        at slow_cold
+   * - N7
+     - The datasheet gave 76 us for 1 Vpp starting with ``en`` at
+       slow_cold; at 45 and 225 degrees ``wake`` first asserted after
+       about 178 us.
+     - minor
+     - Operation narrowed to the phase.
+     - copies of wake at 1 Vpp, eight phases
