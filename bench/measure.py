@@ -46,9 +46,9 @@ def count_crossings(time, values, threshold, start=-math.inf, end=math.inf):
     return int(np.count_nonzero((times >= start) & (times <= end)))
 
 
-def first_rising(time, values, threshold):
+def first_rising(time, values, threshold, after=-math.inf):
     times, direction = crossings(time, values, threshold)
-    rising = times[direction > 0]
+    rising = times[(direction > 0) & (times > after)]
     if rising.size == 0:
         return None
     return float(rising[0])
@@ -247,11 +247,10 @@ def enable_moment(record):
 
 
 def first_assert_after(record, start):
-    times, direction = crossings(record.data["time"], record.data["v(wake)"], record.threshold)
-    rising = times[(direction > 0) & (times > start)]
-    if rising.size == 0:
+    moment = first_rising(record.data["time"], record.data["v(wake)"], record.threshold, start)
+    if moment is None:
         raise MeasureError("wake never asserts after en")
-    return float(rising[0]) - start
+    return moment - start
 
 
 # the tank's swing over the carrier period before en, and the step comparator's
